@@ -1,0 +1,43 @@
+Rastim ring: free-running period of the gated ring
+.include $ROOT/build/spice/rastim_ring.spice
+.include $ROOT/build/spice/rastim_bias.spice
+
+* supply, reference and bias
+vdd vdd 0 {vdd}
+iref vdd iref 20u
+rref vdd iref 1meg
+xbias iref vbn vbp vdd 0 rastim_bias
+
+* reset for 1 ns, then run freely
+vrst rst 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
+ven en 0 pwl(0 0 1.5n 0 1.55n {vdd})
+xring en rst vbn vbp tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 vdd 0 rastim_ring
+
+* logic input loads
+ctap0 tap0 0 6f
+ctap1 tap1 0 6f
+ctap2 tap2 0 6f
+ctap3 tap3 0 6f
+ctap4 tap4 0 6f
+ctap5 tap5 0 6f
+ctap6 tap6 0 6f
+ctap7 tap7 0 6f
+ctap8 tap8 0 6f
+ctap9 tap9 0 6f
+ctap10 tap10 0 6f
+ctap11 tap11 0 6f
+ctap12 tap12 0 10f
+
+.control
+save v(tap12)
+tran 5p 12n
+meas tran first when v(tap12)=0.6 rise=2
+meas tran last when v(tap12)=0.6 rise=8
+if last > first
+  let period_ps = (last - first) / 6 * 1e12
+  let tau_ps = period_ps / 26
+  echo "period_ps = $&period_ps"
+  echo "tau_ps = $&tau_ps"
+end
+.endc
+.end

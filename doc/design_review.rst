@@ -1,0 +1,83 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it.
+They worked cases by hand and reported only faults that they could show.
+A second set of cases was found later by reading the plan and the specification.
+The table keeps each finding, its severity, the fix that the design carries, and the bench or run that covers it.
+Bench names are those of ``signoff/rastim.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - One sign from the trailing edges for both windows. With +20 ps leading and -20 ps trailing offset and tau = 30 ps, +15 mV reads -2 instead of +1, and codes -1 and 0 never appear.
+     - high
+     - Two symmetric order flip-flops, one for each window (``rastim_order``), the ring state captured when both pulses are high, and T = s_L N_L + s_R (N_T - N_L) in the logic.
+     - ``zerocross`` (+-24 mV in 2 mV steps, project row ``zero_cross_code_error``, code against floor(D/tau)). Mismatch samples of this bench are still to come, see the pending list.
+   * - 2
+     - F-stage polarity not stated. If A rises, the XNOR pulse is active low and the transfer is mirrored.
+     - medium
+     - A falls two inverters after the starved node, B rises one inverter after it, and the pulses are active high.
+     - ``chain`` (a mirrored transfer fails ``chain_corners`` and ``chain_typical``).
+   * - 3
+     - The sensitivity budget used too short an edge delay, so 1.5 ps/mV fails at the fast corner.
+     - high
+     - The edge delay is set near 1.3 ns at typical by a 35 fF MIM load, for about 2.6 ps/mV.
+     - ``lin100`` and ``lin25`` at every corner. ``lin100`` also prints the narrowest pulse and the end margin before CK falls (project rows ``min_pulse`` and ``end_margin``).
+   * - 4
+     - RST had no driver and the stages had no fixed bias.
+     - medium
+     - ``rastim_clock`` drives RST = NOR(CK, CKD), and VBN reaches every starved stage.
+     - ``chain`` (an unreset ring gives code errors from the second conversion on).
+   * - 5
+     - Offset budget too tight in wide mode, and no share for the fixed sources.
+     - high
+     - Fixed sources are 24 um2 devices and input devices 16 um2, each a separate instance.
+     - ``offset`` in both modes, 30 samples.
+   * - 6
+     - The fixed share's mismatch moves with the common mode.
+     - high
+     - Same sizing as finding 5.
+     - ``cmshift``, 30 samples.
+   * - 7
+     - The code clipped at the slow corner.
+     - medium
+     - The ring is starved from the bias generator so that tau tracks the edge delay.
+     - ``chain`` at every corner (``chain_corners``).
+   * - 8
+     - The CI run exceeded its 30-minute aim.
+     - medium
+     - One conversion per level plus one warm-up, a 20 ps step limit, and faults aimed at short benches. The CPU time of each bench is listed in the README.
+     - The CI log.
+   * - 9
+     - The lap counter's slack failed at the slow Liberty corner.
+     - medium
+     - The flow will time each corner with its own ring period. The flow is not built yet.
+     - ``flow_slack_slow`` and ``flow_slack_fast`` (pending).
+   * - 10
+     - BOTH rises again in the reset phase (A returns high while B is still high) and overwrites the leading count, which only matters when the two windows differ in sign.
+     - high
+     - BOTH is formed from the CK-gated pulses in ``rastim_gate``, exactly as EN is, so no pulse of the reset phase reaches the logic.
+     - ``rastim_gate`` by construction, ``tests/logic`` (opposite-sign windows on the RTL), and the opposite-sign cases of ``zerocross``.
+   * - 11
+     - The code rule skips codes -1 and 0 when the windows differ in sign (a = +0.9 tau, b = -0.3 tau reads -2).
+     - high
+     - The logic outputs T when SL is set and T - 1 otherwise, for every T, then halves by arithmetic shift in wide mode.
+     - ``tests/logic`` (the cases of the finding) and ``zerocross``.
+   * - 12
+     - Wide-mode codes can clip inside +-400 mV, and no row reads wide-mode codes.
+     - medium
+     - The wide-range load adds 1.37 times the narrow load in total, not on top of it.
+     - A whole-chain bench at 25 MS/s over +-400 mV at every corner is still to come (pending).
+   * - 13
+     - The mid capture can sample the ring before its last leading-window step arrives.
+     - medium
+     - BOTH passes a delay of four inverters, two of them long, after its gate, so it reaches the logic after EN has reached the taps.
+     - The margin at every corner is still to be measured (pending).

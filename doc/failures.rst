@@ -1,0 +1,58 @@
+Design failures
+===============
+
+Each entry is a failure that a simulation showed while the design was built, with its cause and the fix that went in.
+The runs named here are ngspice runs at the typical corner unless stated.
+
+Clock switch above the starving devices
+---------------------------------------
+
+The first F stage had its clock switch between the starved node and the input device.
+At the rising clock edge the starved node fell by 0.6 V within 40 ps, so the edge came out after about 50 ps instead of 1 ns.
+
+Cause: while the clock is low the input device (16 um2) sits in deep triode with its drain at ground.
+When the switch closes, the node shares its charge with the channel charge of both starving devices.
+
+Fix: see the next entry.
+
+Clock switch at the foot
+------------------------
+
+Moving the clock switch to the foot of the starving devices removed the charge sharing but kicked the starved node up by 0.5 V at the clock edge, and the node no longer recharged while the clock was low.
+
+Cause: when the common source node falls, the input device turns on and part of its new channel charge is drawn from the drain, which is the starved node.
+While the clock is low the same large source node floats and soaks up the precharge.
+
+Fix: the starving current now flows at all times, and a steering pair sends it into the starved node while the clock is high and into VDD while it is low.
+The common node stays near 0.5 V, so neither charge sharing nor a kick remains, and the starving devices stay in saturation.
+The cost is a static 25 uA in each of the four stages.
+
+Delay line too slow
+-------------------
+
+With eight delay stages starved at about 10 uA, the delay between CK and CKD was 3.4 ns.
+The pulses were 3 to 4 ns wide and the last trailing edge came 760 ps after CK fell.
+
+Cause: each starved stage is driven by the slow edge of the previous one, so a stage took about 430 ps.
+
+Fix: about 40 uA in each stage, the narrow tap after six stages and the wide tap after ten.
+The delay is now 1.2 ns narrow and 1.6 ns wide.
+
+First conversion after the operating point
+------------------------------------------
+
+In the staircase run the first conversion came out 100 to 200 ps slow on every edge, and the linearity read 8 to 11% because of that single level.
+
+Cause: the bench starts from an operating point, and the first conversion does not see the same node history as the later ones.
+
+Fix: every bench now runs one warm-up conversion at the first level, and the measurement passes over it.
+
+Expansive transfer
+------------------
+
+With equal input and fixed devices the differential width grew faster than the input at both ends, and the linearity was 3.3% over +-300 mV.
+
+Cause: each edge time goes as the inverse of its starving current, which adds a cubic term that grows with the square of the modulation depth.
+The input device is close to linear in its gate voltage at 0.85 V, so its own square-law term was too small to cancel it.
+
+Fix: the fixed source was widened so that it carries more than half of the current, which lowers the modulation depth, and the load was raised to keep the edge delay near 1.1 ns.

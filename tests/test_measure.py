@@ -1,0 +1,384 @@
+# Tests of scripts/measure.py
+
+import csv
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "scripts" / "measure.py"
+CASES = Path(__file__).resolve().parent / "cases"
+
+VDD = 1.2
+PERIOD = 10e-9
+FIRST_RISE = 1e-9
+EDGE = 20e-12
+PS = 1e-12
+FIGURE = re.compile(r"^([a-z_]+) = (-?\d+(?:\.\d+)?)$")
+
+# Input staircase in mV
+VIN = [-300, -200, -100, 0, 100, 200, 300]
+
+
+# Waveform builders
+def pwl(initial, events):
+    points = [(0.0, VDD if initial else 0.0)]
+    state = initial
+    for time, high in sorted(events):
+        if high == state:
+            continue
+        points.append((time - EDGE / 2, VDD if state else 0.0))
+        points.append((time + EDGE / 2, VDD if high else 0.0))
+        state = high
+    return points
+
+
+def write_wave(path, signals, stop):
+    corners = [time for points in signals.values() for time, _ in points]
+    steps = np.resize(np.array([7, 61, 23, 149, 311]) * PS, int(stop / (110 * PS)) + 10)
+    background = np.cumsum(steps)
+    grid = np.unique(np.concatenate([[0.0, stop], corners, background[background < stop]]))
+    grid = grid[(grid >= 0) & (grid <= stop)]
+
+    names = list(signals)
+    columns = [grid]
+    for name in names:
+        times, values = zip(*signals[name])
+        columns.append(np.interp(grid, times, values))
+
+    with open(path, "w") as handle:
+        handle.write(" " + "".join(f"{name:<16}" for name in ["time"] + names) + "\n")
+        for row in zip(*columns):
+            handle.write("".join(f" {value:.12e} " for value in row) + "\n")
+    return path
+
+
+def clock(periods):
+    events = []
+    for period in range(periods):
+        start = FIRST_RISE + period * PERIOD
+        events += [(start, True), (start + PERIOD / 2, False)]
+    return pwl(False, events)
+
+
+def edges_for(difference_ps, width_n_ps=1800.0):
+    lead = 0.3 * difference_ps + 5.0
+    trail = difference_ps - lead
+    rise_p = 1000.0
+    rise_n = rise_p + lead
+    fall_n = rise_n + width_n_ps
+    return (rise_p, fall_n + trail, rise_n, fall_n)
+
+
+def pulse_pair(levels, swap=False):
+    """Levels are (rise_p, fall_p, rise_n, fall_n) in ps after the CK rise of their period."""
+    events = {"v(pulsep)": [], "v(pulsen)": []}
+    for period, (rise_p, fall_p, rise_n, fall_n) in enumerate(levels):
+        start = FIRST_RISE + period * PERIOD
+        events["v(pulsep)"] += [(start + rise_p * PS, True), (start + fall_p * PS, False)]
+        events["v(pulsen)"] += [(start + rise_n * PS, True), (start + fall_n * PS, False)]
+    if swap:
+        events = {"v(pulsep)": events["v(pulsen)"], "v(pulsen)": events["v(pulsep)"]}
+    return {name: pwl(False, items) for name, items in events.items()}
+
+
+def code_bits(codes, latency=1):
+    signals = {}
+    for bit in range(6):
+        events = []
+        for level, code in enumerate(codes):
+            start = FIRST_RISE + (level + latency) * PERIOD + 300 * PS
+            events.append((start, bool((code & 63) >> bit & 1)))
+        signals[f"v(code{bit})"] = pwl(False, events)
+    return signals
+
+
+def ring(tau, stop, stages=13):
+    half = stages * tau
+    events = []
+    time = 0.1e-9
+    while time + 2 * half < stop:
+        events += [(time, True), (time + half, False)]
+        time += 2 * half
+    return pwl(False, events)
+
+
+def staircase(path, levels, periods=None, swap=False, extra=None):
+    periods = periods or len(levels)
+    stop = FIRST_RISE + periods * PERIOD - 0.5e-9
+    signals = {"v(ck)": clock(periods), **pulse_pair(levels, swap)}
+    signals.update(extra or {})
+    return write_wave(path, signals, stop)
+
+
+# Script runner
+def run_measure(*args):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_VDD"}
+    command = [sys.executable, str(SCRIPT), *[str(arg) for arg in args]]
+    result = subprocess.run(command, capture_output=True, text=True, env=environment, timeout=120)
+    print("ran:", " ".join(command[1:]))
+    print(result.stdout + result.stderr)
+
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        assert match, f"stdout line is not a figure: {line!r}"
+        figures[match.group(1)] = float(match.group(2))
+    return result, figures
+
+
+def measure_ok(*args):
+    result, figures = run_measure(*args)
+    assert result.returncode == 0, result.stderr
+    return figures
+
+
+def lin_args(path, levels=VIN):
+    return ["lin", "--wave", path, "--levels", len(levels), "--vin-start", levels[0], "--vin-stop", levels[-1]]
+
+
+# Linearity and sensitivity
+def test_lin_known_cubic(tmp_path):
+    # Fit 2.7 V + c V^3 on -300..300 mV. The slope is 2.7 + c sum(V^4)/sum(V^2) = 2.84 ps/mV and every
+    # residual is 6e6 c = 12 ps, so the linearity is 12 / (2.84 * 600) = 0.704 %.
+    cubic = 2e-6
+    difference = [2.7 * vin + cubic * vin**3 for vin in VIN]
+    path = staircase(tmp_path / "cubic.dat", [edges_for(value) for value in difference])
+    slope = 2.7 + cubic * 196e8 / 2.8e5
+    linearity = 6e6 * cubic / (slope * 600) * 100
+
+    figures = measure_ok(*lin_args(path))
+    assert figures["sensitivity_ps_mv"] == pytest.approx(slope, abs=1e-5)
+    assert figures["linearity_pct"] == pytest.approx(linearity, abs=1e-4)
+
+
+def test_lin_swapped_pulses_flip_slope(tmp_path):
+    difference = [2.7 * vin + 2e-6 * vin**3 for vin in VIN]
+    path = staircase(tmp_path / "swapped.dat", [edges_for(value) for value in difference], swap=True)
+
+    figures = measure_ok(*lin_args(path))
+    assert figures["sensitivity_ps_mv"] == pytest.approx(-2.84, abs=1e-5)
+    assert figures["linearity_pct"] == pytest.approx(0.7042, abs=1e-4)
+
+
+@pytest.mark.parametrize("level, slope", [(0, 2.67), (6, 2.73)])
+def test_lin_worst_level_at_either_end(tmp_path, level, slope):
+    # Put a 28 ps step on one end level, so its residual is 28 * (1 - 1/7 - 9/28) = 15 ps.
+    difference = [2.7 * vin + (28.0 if index == level else 0.0) for index, vin in enumerate(VIN)]
+    path = staircase(tmp_path / "bump.dat", [edges_for(value) for value in difference])
+
+    figures = measure_ok(*lin_args(path))
+    assert figures["sensitivity_ps_mv"] == pytest.approx(slope, abs=1e-5)
+    assert figures["linearity_pct"] == pytest.approx(15 / (slope * 600) * 100, abs=1e-4)
+
+
+# Pulse width and CK-fall margin
+@pytest.mark.parametrize(
+    "levels, narrowest, margin",
+    [
+        # PULSEP is narrowest at level 1 and falls last at level 0
+        ([(1000, 4700, 1200, 3500), (1000, 1700, 1100, 3100), (1000, 3000, 1000, 3200)], 700, 300),
+        # PULSEN is narrowest at level 1 and falls last at level 2
+        ([(1000, 3000, 1100, 3200), (1000, 3300, 2400, 3050), (1000, 3900, 1400, 4750)], 650, 250),
+    ],
+    ids=["pulsep", "pulsen"],
+)
+def test_width_and_margin(tmp_path, levels, narrowest, margin):
+    path = staircase(tmp_path / "edges.dat", levels)
+    figures = measure_ok(*lin_args(path, [-100, 0, 100]))
+    assert figures["min_pulse_ps"] == pytest.approx(narrowest, abs=1e-3)
+    assert figures["end_margin_ps"] == pytest.approx(margin, abs=1e-3)
+
+
+def test_table_edges(tmp_path):
+    levels = [(1000, 4700, 1200, 3500), (1000, 1700, 1100, 3100)]
+    path = staircase(tmp_path / "edges.dat", levels)
+    table = tmp_path / "lin.csv"
+    measure_ok(*lin_args(path, [-50, 50]), "--table", table)
+
+    with open(table) as handle:
+        rows = list(csv.DictReader(handle))
+    assert [float(row["vin_mv"]) for row in rows] == [-50, 50]
+    assert float(rows[0]["a_ps"]) == pytest.approx(200, abs=1e-3)
+    assert float(rows[0]["b_ps"]) == pytest.approx(1200, abs=1e-3)
+    assert float(rows[0]["d_ps"]) == pytest.approx(1400, abs=1e-3)
+    assert float(rows[1]["d_ps"]) == pytest.approx(-1300, abs=1e-3)
+    assert float(rows[1]["rise_n_ns"]) == pytest.approx(12.1, abs=1e-6)
+
+
+# Offset and common-mode shift on the ngspice case
+def test_offset_and_shift_from_ngspice():
+    wave = CASES / "two_levels.dat"
+    assert measure_ok("offset", "--wave", wave) == {"offset_ps": pytest.approx(80, abs=1e-3)}
+    assert measure_ok("offset", "--wave", wave, "--levels", 2) == {"offset_ps": pytest.approx(-15, abs=1e-3)}
+    assert measure_ok("shift", "--wave", wave) == {"shift_ps": pytest.approx(-190, abs=1e-3)}
+
+
+def test_first_period_skips_a_bad_period(tmp_path):
+    # Let PULSEP rise before CK in period 0, so only --first-period can step over it. The time given
+    # is 20 ps late, and the nearest CK edge must still be taken.
+    levels = [(-200, 2000, 1000, 2000), edges_for(120.0)]
+    path = staircase(tmp_path / "lead.dat", levels)
+
+    result, figures = run_measure("offset", "--wave", path)
+    assert result.returncode == 1 and not figures
+    assert "already high" in result.stderr
+
+    near = FIRST_RISE + PERIOD + 20 * PS
+    figures = measure_ok("offset", "--wave", path, "--first-period", near)
+    assert figures["offset_ps"] == pytest.approx(120, abs=1e-3)
+
+
+# Whole chain
+CHAIN_D = [2.7 * vin + 12.0 for vin in VIN]
+CODES_TAU_50 = [-16, -11, -6, 0, 5, 11, 16]
+
+
+def chain_wave(path, difference, codes, tau=50 * PS):
+    periods = len(difference) + 1
+    stop = FIRST_RISE + periods * PERIOD - 0.5e-9
+    extra = {**code_bits(codes), "v(ringtap)": ring(tau, stop)}
+    return staircase(path, [edges_for(value) for value in difference], periods, extra=extra)
+
+
+def chain_args(path, levels=7):
+    return ["chain", "--wave", path, "--levels", levels, "--vin-start", -300, "--vin-stop", 300]
+
+
+@pytest.mark.parametrize("source", [["--tau-ps", 50], ["--ring-col", "v(ringtap)", "--stages", 13]], ids=["given", "ring"])
+def test_chain_matching_codes(tmp_path, source):
+    path = chain_wave(tmp_path / "chain.dat", CHAIN_D, CODES_TAU_50)
+    figures = measure_ok(*chain_args(path), *source)
+    assert figures == {
+        "code_error_lsb": 0,
+        "non_rising_steps": 0,
+        "tau_ps": pytest.approx(50, abs=1e-3),
+    }
+
+
+@pytest.mark.parametrize(
+    "offsets, error",
+    [([2] * 7, 2), ([3, 1, 1, 0, 1, -1, 1], 3), ([1, 0, -1, 1, 0, 1, -3], 3)],
+    ids=["all", "first", "last"],
+)
+def test_chain_code_error(tmp_path, offsets, error):
+    codes = [code + offset for code, offset in zip(CODES_TAU_50, offsets)]
+    path = chain_wave(tmp_path / "chain.dat", CHAIN_D, codes)
+    figures = measure_ok(*chain_args(path), "--tau-ps", 50)
+    assert figures["code_error_lsb"] == error
+
+
+@pytest.mark.parametrize(
+    "options, codes",
+    [
+        (["--tau-ps", 20], [-32, -27, -13, 0, 14, 27, 31]),
+        (["--tau-ps", 50, "--halve"], [-8, -6, -3, 0, 2, 5, 8]),
+    ],
+    ids=["saturated", "wide"],
+)
+def test_chain_floor_and_range(tmp_path, options, codes):
+    path = chain_wave(tmp_path / "chain.dat", CHAIN_D, codes)
+    table = tmp_path / "chain.csv"
+    figures = measure_ok(*chain_args(path), *options, "--table", table)
+    assert figures["code_error_lsb"] == 0
+
+    with open(table) as handle:
+        rows = list(csv.DictReader(handle))
+    assert [int(row["code"]) for row in rows] == codes
+    assert [int(row["expected"]) for row in rows] == codes
+
+
+def test_chain_truncating_code_is_caught(tmp_path):
+    truncated = [-15, -10, -5, 0, 5, 11, 16]
+    path = chain_wave(tmp_path / "chain.dat", CHAIN_D, truncated)
+    figures = measure_ok(*chain_args(path), "--tau-ps", 50)
+    assert figures["code_error_lsb"] == 1
+
+
+@pytest.mark.parametrize(
+    "difference, codes, steps",
+    [
+        (CHAIN_D[::-1], CODES_TAU_50[::-1], 6),
+        (CHAIN_D, [-16, -11, -6, -6, 5, 11, 16], 1),
+    ],
+    ids=["reversed", "stuck"],
+)
+def test_chain_non_rising(tmp_path, difference, codes, steps):
+    path = chain_wave(tmp_path / "chain.dat", difference, codes)
+    result, figures = run_measure(*chain_args(path), "--tau-ps", 50)
+    assert result.returncode == 0
+    assert figures["non_rising_steps"] == steps
+    assert "level 6:" in result.stderr
+
+
+# Broken inputs
+GOOD = [edges_for(value) for value in (-100.0, 0.0, 100.0)]
+THREE = [-100, 0, 100]
+
+
+def drop_column(path, name):
+    lines = [line.split() for line in path.read_text().splitlines()]
+    keep = [index for index, field in enumerate(lines[0]) if field != name]
+    path.write_text("\n".join(" ".join(fields[index] for index in keep) for fields in lines) + "\n")
+
+
+def missing_file(folder):
+    return lin_args(folder / "absent.dat", THREE), "cannot open"
+
+
+def missing_column(folder):
+    path = staircase(folder / "column.dat", GOOD)
+    drop_column(path, "v(pulsen)")
+    return lin_args(path, THREE), "no column v(pulsen)"
+
+
+def text_row(folder):
+    path = staircase(folder / "text.dat", GOOD)
+    lines = path.read_text().splitlines(keepends=True)
+    lines[len(lines) // 2] = " 1.0e-09  garbled  0.0  0.0\n"
+    path.write_text("".join(lines))
+    return lin_args(path, THREE), "is not numeric"
+
+
+def too_few_periods(folder):
+    path = staircase(folder / "short.dat", GOOD)
+    return lin_args(path, [-150, -50, 50, 150]), "fewer than the 4 levels"
+
+
+def missing_fall(folder):
+    path = staircase(folder / "nofall.dat", [GOOD[0], (1000, 2000, 1100, 20000), GOOD[2]])
+    return lin_args(path, THREE), "level 1 (CK rise at 11.0000 ns): PULSEN does not fall"
+
+
+def missing_rise(folder):
+    path = staircase(folder / "norise.dat", [GOOD[0], GOOD[1], (1000, 3000, 20000, 20000)])
+    return lin_args(path, THREE), "level 2 (CK rise at 21.0000 ns): PULSEN does not rise"
+
+
+def missing_code(folder):
+    path = chain_wave(folder / "nocode.dat", CHAIN_D, CODES_TAU_50)
+    drop_column(path, "v(code3)")
+    return chain_args(path) + ["--tau-ps", 50], "no column v(code3)"
+
+
+def code_past_end(folder):
+    path = chain_wave(folder / "chain.dat", CHAIN_D, CODES_TAU_50)
+    return chain_args(path) + ["--tau-ps", 50, "--latency", 2], "level 6: its code is read in period 8, past the end"
+
+
+@pytest.mark.parametrize(
+    "build",
+    [missing_file, missing_column, text_row, too_few_periods, missing_fall, missing_rise, missing_code, code_past_end],
+    ids=lambda build: build.__name__,
+)
+def test_broken_input_fails(tmp_path, build):
+    args, message = build(tmp_path)
+    result, figures = run_measure(*args)
+    assert result.returncode == 1
+    assert result.stdout == "" and not figures
+    assert message in result.stderr

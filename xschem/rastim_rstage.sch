@@ -1,0 +1,135 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {rastim_rstage} 0 -200 0 0 0.6 0.6 {}
+T {Written by tools/draw_schematic.py from xschem/src/rastim_rstage.cells; edit that table.} 0 -140 0 0 0.3 0.3 {}
+C {ipin.sym} -300 0 0 0 {name=p0 lab=CKD}
+C {ipin.sym} -300 30 0 0 {name=p1 lab=VIN}
+C {ipin.sym} -300 60 0 0 {name=p2 lab=VBN}
+C {ipin.sym} -300 90 0 0 {name=p3 lab=VBP}
+C {ipin.sym} -300 120 0 0 {name=p4 lab=RANGE}
+C {opin.sym} -300 150 0 0 {name=p5 lab=B}
+C {iopin.sym} -300 180 0 0 {name=p6 lab=VDD}
+C {iopin.sym} -300 210 0 0 {name=p7 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MCKP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=CKDB}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=CKD}
+C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
+T {minimum inverter, drives one steering gate} 40 40 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=MCKN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 440 -30 0 1 {name=l5 sig_type=std_logic lab=CKDB}
+C {lab_pin.sym} 400 0 0 0 {name=l6 sig_type=std_logic lab=CKD}
+C {lab_pin.sym} 440 30 0 1 {name=l7 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 440 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
+T {minimum inverter} 460 40 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 0 0 0 {name=MPB l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 860 30 0 1 {name=l9 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 820 0 0 0 {name=l10 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 860 -30 0 1 {name=l11 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 860 0 0 1 {name=l12 sig_type=std_logic lab=VDD}
+T {limits the precharge current to about 40 uA} 880 40 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 0 0 0 {name=MPS l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1280 30 0 1 {name=l13 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1240 0 0 0 {name=l14 sig_type=std_logic lab=CKD}
+C {lab_pin.sym} 1280 -30 0 1 {name=l15 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 1280 0 0 1 {name=l16 sig_type=std_logic lab=VDD}
+T {precharge switch, off while CKD is high} 1300 40 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 0 0 0 {name=MSW l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1700 -30 0 1 {name=l17 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1660 0 0 0 {name=l18 sig_type=std_logic lab=CKD}
+C {lab_pin.sym} 1700 30 0 1 {name=l19 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 1700 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
+T {steers the starving current into X while CKD is high} 1720 40 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MSD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2120 -30 0 1 {name=l21 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2080 0 0 0 {name=l22 sig_type=std_logic lab=CKDB}
+C {lab_pin.sym} 2120 30 0 1 {name=l23 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 2120 0 0 1 {name=l24 sig_type=std_logic lab=VSS}
+T {dumps it to VDD while CKD is low, so TAIL never collapses} 2140 40 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=MIN l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 190 0 1 {name=l25 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} -20 220 0 0 {name=l26 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 20 250 0 1 {name=l27 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 220 0 1 {name=l28 sig_type=std_logic lab=VSS}
+T {input device, 16 um2 for matching, about 11 uA at 0.85 V} 40 260 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 220 0 0 {name=MFX l=8u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 440 190 0 1 {name=l29 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 400 220 0 0 {name=l30 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 440 250 0 1 {name=l31 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 440 220 0 1 {name=l32 sig_type=std_logic lab=VSS}
+T {fixed share, 15 uA, more than half of the current so the cubic term stays small} 460 260 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 840 220 0 0 {name=CL model=cap_cmim w=4.8u l=4.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 840 190 0 1 {name=l33 sig_type=std_logic lab=X}
+C {lab_pin.sym} 840 250 0 1 {name=l34 sig_type=std_logic lab=VSS}
+T {35 fF MIM sets t0 near 1.3 ns and 2.6 ps/mV with the junctions} 880 260 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 1260 220 0 0 {name=CR model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {lab_pin.sym} 1260 190 0 1 {name=l35 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1260 250 0 1 {name=l36 sig_type=std_logic lab=XR}
+T {wide-range extra load, 14 fF} 1300 260 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 220 0 0 {name=MRG l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1700 190 0 1 {name=l37 sig_type=std_logic lab=XR}
+C {lab_pin.sym} 1660 220 0 0 {name=l38 sig_type=std_logic lab=RANGE}
+C {lab_pin.sym} 1700 250 0 1 {name=l39 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1700 220 0 1 {name=l40 sig_type=std_logic lab=VSS}
+T {connects the extra load when RANGE is high} 1720 260 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 220 0 0 {name=MI1P l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2120 250 0 1 {name=l41 sig_type=std_logic lab=B}
+C {lab_pin.sym} 2080 220 0 0 {name=l42 sig_type=std_logic lab=X}
+C {lab_pin.sym} 2120 190 0 1 {name=l43 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2120 220 0 1 {name=l44 sig_type=std_logic lab=VDD}
+T {long devices cut threshold mismatch on the slow ramp, and B drives the XNOR} 2140 260 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=MI1N l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 410 0 1 {name=l45 sig_type=std_logic lab=B}
+C {lab_pin.sym} -20 440 0 0 {name=l46 sig_type=std_logic lab=X}
+C {lab_pin.sym} 20 470 0 1 {name=l47 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 440 0 1 {name=l48 sig_type=std_logic lab=VSS}
+T {output inverter} 40 480 0 0 0.2 0.2 {layer=8}
+T {estimated wire loads, removed once drawn} 0 700 0 0 0.3 0.3 {}
+C {capa.sym} 0 760 0 0 {name=Cw0 m=1 value=1.1f}
+C {lab_pin.sym} 0 730 0 1 {name=l49 sig_type=std_logic lab=B}
+C {lab_pin.sym} 0 790 0 1 {name=l50 sig_type=std_logic lab=VSS}
+C {capa.sym} 120 760 0 0 {name=Cw1 m=1 value=1.7f}
+C {lab_pin.sym} 120 730 0 1 {name=l51 sig_type=std_logic lab=CKD}
+C {lab_pin.sym} 120 790 0 1 {name=l52 sig_type=std_logic lab=VSS}
+C {capa.sym} 240 760 0 0 {name=Cw2 m=1 value=1.4f}
+C {lab_pin.sym} 240 730 0 1 {name=l53 sig_type=std_logic lab=CKDB}
+C {lab_pin.sym} 240 790 0 1 {name=l54 sig_type=std_logic lab=VSS}
+C {capa.sym} 360 760 0 0 {name=Cw3 m=1 value=1.1f}
+C {lab_pin.sym} 360 730 0 1 {name=l55 sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 360 790 0 1 {name=l56 sig_type=std_logic lab=VSS}
+C {capa.sym} 480 760 0 0 {name=Cw4 m=1 value=0.8f}
+C {lab_pin.sym} 480 730 0 1 {name=l57 sig_type=std_logic lab=RANGE}
+C {lab_pin.sym} 480 790 0 1 {name=l58 sig_type=std_logic lab=VSS}
+C {capa.sym} 600 760 0 0 {name=Cw5 m=1 value=1.7f}
+C {lab_pin.sym} 600 730 0 1 {name=l59 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 600 790 0 1 {name=l60 sig_type=std_logic lab=VSS}
+C {capa.sym} 720 760 0 0 {name=Cw6 m=1 value=0.8f}
+C {lab_pin.sym} 720 730 0 1 {name=l61 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 720 790 0 1 {name=l62 sig_type=std_logic lab=VSS}
+C {capa.sym} 840 760 0 0 {name=Cw7 m=1 value=0.8f}
+C {lab_pin.sym} 840 730 0 1 {name=l63 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 840 790 0 1 {name=l64 sig_type=std_logic lab=VSS}
+C {capa.sym} 960 760 0 0 {name=Cw8 m=1 value=0.8f}
+C {lab_pin.sym} 960 730 0 1 {name=l65 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 960 790 0 1 {name=l66 sig_type=std_logic lab=VSS}
+C {capa.sym} 1080 760 0 0 {name=Cw9 m=1 value=2.3f}
+C {lab_pin.sym} 1080 730 0 1 {name=l67 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1080 790 0 1 {name=l68 sig_type=std_logic lab=VSS}
+C {capa.sym} 1200 760 0 0 {name=Cw10 m=1 value=1.1f}
+C {lab_pin.sym} 1200 730 0 1 {name=l69 sig_type=std_logic lab=XR}
+C {lab_pin.sym} 1200 790 0 1 {name=l70 sig_type=std_logic lab=VSS}

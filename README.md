@@ -1,0 +1,66 @@
+# Rastim
+
+Rastim is a 6-bit time-domain read-out IP on IHP SG13G2 for the column pairs of an analog compute-in-memory accelerator.
+It converts the differential column voltage into a signed code once per clock period, at 100 MS/s over +-300 mV (RANGE = 0) or at 25 MS/s over +-400 mV (RANGE = 1).
+Two current-starved VTC cores turn the input into two pulses whose widths move in opposite directions, a gated ring oscillator counts the difference of the widths, and two order flip-flops give the sign of each window.
+No sample-and-hold is used.
+
+## Block diagram
+
+```
+ VINP ─┬─► core P: F stage (starved by VINP) ─ A_P ┐ XNOR ─ PULSEP ─┬─ gate: EN = (GP xor GN), BOTH = GP and GN ─► ring (13 stages) ─ TAP[12:0] ─┐
+       │   core P: R stage (starved by VINN) ─ B_P ┘                 │    GP, GN = pulses gated by CK                                            │
+ VINN ─┤   core N: F stage (starved by VINN) ─ A_N ┐ XNOR ─ PULSEN ─┘ ─► order flip-flops: SL (which rose first), SR (which fell first) ─────────┤
+       └─► core N: R stage (starved by VINP) ─ B_N ┘                                                      lap counters, captures, encoder ◄──┴─► CODE[5:0]
+ CK_IN ─► clock buffer ─ CK ─► F stages;  CK ─► starved delay line (RANGE picks the tap) ─ CKD ─► R stages;  RST = NOR(CK, CKD)
+ IREF  ─► bias generator (resistor-biased cascode mirrors) ─► VBN (fixed share of every starving current, delay line, ring), VBP (pull-ups)
+```
+
+Each input drives the F stage of its own core and the R stage of the other core, so both column lines see the same load.
+Each starved stage steers a constant current (input device in parallel with a fixed source) into its MIM-loaded node while its clock is high and into VDD while it is low.
+The P pulse is Δ + Tr_P − Tf_P wide, the N pulse Δ + Tr_N − Tf_N, and the differential width D = W_P − W_N is the sum of the leading window a and the trailing window b.
+
+## Results
+
+Every figure below comes from a schematic simulation (xschem leaf cells with estimated wire loads and junction areas, SPICE above them).
+Nothing is drawn or extracted yet.
+The run is `signoff run signoff/rastim.toml` at the commit that carries this README, unless stated otherwise.
+
+RESULTS_TABLE
+
+Figures not yet met, and parts of the specification that are not built yet, are listed in `signoff/pending`, which CI prints.
+
+## Commands
+
+You need the tools of the `chip` machine (ngspice, xschem, Yosys, Icarus Verilog) and the IHP SG13G2 kit under `$PDK_ROOT`.
+The sign-off command `signoff` is a tool that the project needs.
+Only a run whose last line reads SIGNOFF PASS is signed off.
+
+Run the whole converter at the typical corner over a +-300 mV staircase, printing each input and its code:
+
+    make staircase
+
+Run the tests (measurement tests, logic test, then `signoff run` on each configuration in `signoff/`):
+
+    make check
+
+`make all` builds everything from source: the leaf schematics from their device tables, their netlists, the logic and its co-simulation image, and the bench stimuli.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `xschem/` | leaf cells as xschem schematics, written from the device tables in `xschem/src/` by `tools/draw_schematic.py` |
+| `spice/` | the VTC (`rastim_vtc`) and the top level (`rastim`) |
+| `rtl/` | lap counters, captures and encoder in SystemVerilog, with its synthesis script |
+| `benches/` | ngspice benches of the sign-off configuration |
+| `scripts/measure.py` | pulse-width, linearity and code measurements used by the benches |
+| `signoff/` | the locked limits, the configuration and the pending list |
+| `doc/` | design review and design failures |
+
+## Logic in the transistor benches
+
+The logic synthesises to 538 standard cells of the kit.
+At transistor level it cost about 20 s of CPU for every simulated nanosecond (a three-conversion run took 13 min 47 s), so a whole-chain staircase would take more than an hour at each corner.
+The `chain` and `zerocross` benches therefore run the same RTL through ngspice's `d_cosim` with Icarus Verilog, behind threshold bridges at half the supply and with the input pin loads of the cell netlist.
+The `power` bench keeps the standard-cell netlist at transistor level for its short run, so that the logic's power is counted.
