@@ -59,7 +59,7 @@ crst rst 0 20f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(ck) v(pulsep) v(pulsen)
+save v(ck) v(pulsep) v(pulsen) v(range) v(vdd)
 op
 let tstop = 26n + 78n * v(range) / v(vdd)
 tran 20p $&tstop
