@@ -30,7 +30,7 @@ ctap12 tap12 0 10f
 
 .control
 save v(tap12)
-tran 5p 12n
+tran 5p 30n
 meas tran first when v(tap12)=0.6 rise=2
 meas tran last when v(tap12)=0.6 rise=8
 if last > first

@@ -18,7 +18,8 @@ Rastim zerocross: whole converter over +-24 mV in 2 mV steps
 .model logic_sim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/rastim_logic.vvp"] delay=1e-12
 
 * supply and reference
-vdd vdd 0 {vdd}
+* supply ramped up from zero, because the operating point fails at the slow corner
+vdd vdd 0 pwl(0 0 1n {vdd})
 iref vdd iref 20u
 rref vdd iref 1meg
 
@@ -70,7 +71,7 @@ cr12 ringtap 0 10f
 set wr_singlescale
 set wr_vecnames
 save v(xdut.ck) v(xdut.pulsep) v(xdut.pulsen) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(ringtap)
-tran 20p 280n
+tran 20p 280n uic
 let ck = v(xdut.ck)
 let pulsep = v(xdut.pulsep)
 let pulsen = v(xdut.pulsen)

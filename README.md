@@ -26,7 +26,22 @@ Every figure below comes from a schematic simulation (xschem leaf cells with est
 Nothing is drawn or extracted yet.
 The run is `signoff run signoff/rastim.toml` at the commit that carries this README, unless stated otherwise.
 
-RESULTS_TABLE
+| row | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| linearity over +-300 mV, 100 MS/s | at most 3% | 2.56% | 1.17% | 3.27% (unmet) | schematic, `lin100` |
+| linearity over +-400 mV, 25 MS/s | at most 4% | 1.77% | 0.81% | 3.27% | schematic, `lin25` |
+| sensitivity, 100 MS/s | at least 1.5 ps/mV | 2.63 | 2.84 | 2.53 | schematic, `lin100` |
+| sensitivity, 25 MS/s | at least 1.5 ps/mV | 3.23 | 3.48 | 2.90 | schematic, `lin25` |
+| narrowest pulse (project row) | at least 150 ps | 870 ps | 1464 ps | 580 ps | schematic, `lin100` |
+| end margin before CK falls (project row) | at least 500 ps | 1658 ps | 703 ps | 1910 ps | schematic, `lin100` |
+| ring period at -20 C / 100 C | at least 400 ps | 1112 / 1155 ps | 1783 / 1782 ps | 759 / 814 ps | schematic, `ring` |
+| CM shift sigma, 0.8 V to 0.9 V | at most 15 ps | 10.8 ps (21 of 30 samples) | | | schematic, `cmshift` |
+
+The figures of the first three blocks come from the clean-clone run of `.ci/run` at commit 308ae0f, whose `signoff run` read them from the files in `build/signoff/rastim/spec/`.
+That run failed in the `offset` bench (a deck error fixed in the next commit) and at the slow corner of `chain` (an operating point that did not converge, now replaced by a supply ramp), so the offset, chain, zero-crossing and power figures of this commit are read in the next CI run.
+The ring period at ss_cold comes from `signoff sim signoff/rastim.toml ring --corner ss_cold` after the bench's stop time was lengthened.
+
+CPU time of one run, measured in single runs on this machine: `lin100` 2 min 22 s (without the ring, which adds to it), the whole-chain staircase with co-simulated logic 9 min 48 s (with a free-running replica ring, since limited to the warm-up), and the standard-cell logic alone 578 s for three conversions. The times of `lin25`, `offset`, `cmshift`, `zerocross` and `power` are read from the next CI log.
 
 Figures not yet met, and parts of the specification that are not built yet, are listed in `signoff/pending`, which CI prints.
 
