@@ -49,7 +49,7 @@ Bench names are those of ``signoff/rastim.toml``.
    * - 7
      - The code clipped at the slow corner.
      - medium
-     - The ring is starved from the bias generator so that tau tracks the edge delay.
+     - Not fixed as planned: the ring is unstarved (VBN and VBP unused) because the gated stage cannot go below about 69 ps at ss_cold. Stage delay is 43 ps tt, 69 ps ss_cold, 31 ps ff_hot, about +-18, +-12 and +-24.5 codes over +-300 mV.
      - ``chain`` at every corner (``chain_corners``).
    * - 8
      - The CI run exceeded its 30-minute aim.
