@@ -4,7 +4,7 @@ CELLS := bias clock fstage rstage xnor gate order ring
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(CELLS:%=xschem/rastim_%.sch)
 NETLISTS := $(CELLS:%=build/spice/rastim_%.spice)
-STIMULI := lin100 lin25 cmshift zerocross power
+STIMULI := lin100 lin25 cmshift chain zerocross power
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all schematics netlists stimuli logic cosim test test-measure test-logic signoff check staircase clean
@@ -44,9 +44,12 @@ build/stimulus/lin25.inc: tools/stair.py
 build/stimulus/cmshift.inc: tools/stair.py
 	@mkdir -p build/stimulus
 	python3 tools/stair.py --levels 2 --start-mv 0 --stop-mv 0 --cm 0.8,0.9 --period-ns 10 --out $@
+build/stimulus/chain.inc: tools/stair.py
+	@mkdir -p build/stimulus
+	python3 tools/stair.py --levels 21 --start-mv -300 --stop-mv 300 --period-ns 10 --warmup 3 --out $@
 build/stimulus/zerocross.inc: tools/stair.py
 	@mkdir -p build/stimulus
-	python3 tools/stair.py --levels 25 --start-mv -24 --stop-mv 24 --period-ns 10 --out $@
+	python3 tools/stair.py --levels 25 --start-mv -24 --stop-mv 24 --period-ns 10 --warmup 3 --out $@
 build/stimulus/power.inc: tools/stair.py
 	@mkdir -p build/stimulus
 	python3 tools/stair.py --levels 2 --start-mv -300 --stop-mv 300 --period-ns 10 --out $@

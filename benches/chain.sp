@@ -10,7 +10,7 @@ Rastim chain: whole converter over +-300 mV at 100 MS/s
 .include $ROOT/build/spice/rastim_clock.spice
 .include $ROOT/build/spice/rastim_ring.spice
 .include $ROOT/benches/logic_cosim.spice
-.include $ROOT/build/stimulus/lin100.inc
+.include $ROOT/build/stimulus/chain.inc
 
 .param period=10n range=0
 
@@ -67,11 +67,14 @@ cr10 r10 0 6f
 cr11 r11 0 6f
 cr12 ringtap 0 10f
 
+* bias near its typical operating point, so that it settles within the warm-up after the supply ramp
+.ic v(iref)=0.89 v(xdut.vbn)=0.69 v(xdut.vbp)=0.41 v(xdut.xbias.vbpc)=0.21
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(xdut.ck) v(xdut.pulsep) v(xdut.pulsen) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(ringtap)
-tran 20p 240n uic
+tran 20p 260n uic
 let ck = v(xdut.ck)
 let pulsep = v(xdut.pulsep)
 let pulsen = v(xdut.pulsen)

@@ -44,6 +44,9 @@ ccode3 code3 0 5f
 ccode4 code4 0 5f
 ccode5 code5 0 5f
 
+* bias near its typical operating point, so that it settles within the warm-up after the supply ramp
+.ic v(iref)=0.89 v(xdut.vbn)=0.69 v(xdut.vbp)=0.41 v(xdut.xbias.vbpc)=0.21
+
 .control
 save i(vdd) v(vdd)
 tran 20p 40n uic

@@ -67,11 +67,14 @@ cr10 r10 0 6f
 cr11 r11 0 6f
 cr12 ringtap 0 10f
 
+* bias near its typical operating point, so that it settles within the warm-up after the supply ramp
+.ic v(iref)=0.89 v(xdut.vbn)=0.69 v(xdut.vbp)=0.41 v(xdut.xbias.vbpc)=0.21
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(xdut.ck) v(xdut.pulsep) v(xdut.pulsen) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(ringtap)
-tran 20p 280n uic
+tran 20p 300n uic
 let ck = v(xdut.ck)
 let pulsep = v(xdut.pulsep)
 let pulsen = v(xdut.pulsen)

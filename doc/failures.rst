@@ -56,3 +56,26 @@ Cause: each edge time goes as the inverse of its starving current, which adds a 
 The input device is close to linear in its gate voltage at 0.85 V, so its own square-law term was too small to cancel it.
 
 Fix: the fixed source was widened so that it carries more than half of the current, which lowers the modulation depth, and the load was raised to keep the edge delay near 1.1 ns.
+
+Short ring windows lost
+-----------------------
+
+In a gating run of the ring alone, a window in the middle of a conversion advanced the ring by nothing up to about 60 ps at typical and 140 ps at ss_cold, and by less than its length up to about 120 ps at typical.
+Windows of 140 ps and more were counted within 8 ps.
+
+Cause: the EN pulse passes the driver in the gating cell and three or four inverters inside the ring before it reaches the rail switches, and each inverter of the kit shortens a pulse below about 100 ps until it vanishes.
+With ideal complementary switch lines the ring counts windows down to 20 ps.
+
+Fix: not made yet.
+Near zero input both windows are a few tens of ps, so the zero-crossing and chain rows carry this loss.
+The candidates are complementary switch lines from the gating cell, or a fixed delay of one pulse so that neither window is ever short, which leaves the differential width unchanged.
+
+Slow bias start from a supply ramp
+----------------------------------
+
+The whole-chain benches at ss_cold lost their operating point, so they were changed to start from a supply ramp.
+From the ramp, the cores gave no pulses until about 30 ns.
+
+Cause: the 20 uA reference has to charge the gates of every fixed source on VBN, more than a picofarad, before the stages run.
+
+Fix: the benches set the bias nodes near their typical values at the start and run three warm-up conversions before the first measured level.

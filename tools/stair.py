@@ -37,6 +37,7 @@ def main():
     parser.add_argument("--period-ns", type=float, required=True)
     parser.add_argument("--vcm", type=float, default=0.85)
     parser.add_argument("--cm", type=str, default="", help="comma list of common modes, one per level")
+    parser.add_argument("--warmup", type=int, default=1, help="warm-up conversions at the first level")
     parser.add_argument("--out", required=True)
     arguments = parser.parse_args()
 
@@ -44,8 +45,8 @@ def main():
     if cm_levels and len(cm_levels) != arguments.levels:
         parser.error("--cm needs one value per level")
 
-    # the first CK period is a warm-up at level 0; each step falls at a CK falling edge
-    offset_ns = 1.5 * arguments.period_ns
+    # the first CK periods are warm-up conversions at level 0; each step falls at a CK falling edge
+    offset_ns = (arguments.warmup + 0.5) * arguments.period_ns
     positive = points(arguments.levels, arguments.start_mv, arguments.stop_mv, 1, arguments.vcm,
                       arguments.period_ns, offset_ns, cm_levels)
     negative = points(arguments.levels, arguments.start_mv, arguments.stop_mv, -1, arguments.vcm,

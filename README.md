@@ -34,12 +34,13 @@ The run is `signoff run signoff/rastim.toml` at the commit that carries this REA
 | sensitivity, 25 MS/s | at least 1.5 ps/mV | 3.23 | 3.48 | 2.90 | schematic, `lin25` |
 | narrowest pulse (project row) | at least 150 ps | 870 ps | 1464 ps | 580 ps | schematic, `lin100` |
 | end margin before CK falls (project row) | at least 500 ps | 1658 ps | 703 ps | 1910 ps | schematic, `lin100` |
-| ring period at -20 C / 100 C | at least 400 ps | 1112 / 1155 ps | 1783 / 1782 ps | 759 / 814 ps | schematic, `ring` |
-| CM shift sigma, 0.8 V to 0.9 V | at most 15 ps | 10.8 ps (21 of 30 samples) | | | schematic, `cmshift` |
+| ring period at -20 C / 100 C | at least 400 ps | 1110 / 1152 ps | 1786 / 1783 ps | 753 / 807 ps | schematic, `ring` |
+| offset sigma, narrow / wide | at most 40 ps | 30.1 / 32.3 ps (30 samples each) | | | schematic, `offset` |
+| CM shift sigma, 0.8 V to 0.9 V | at most 15 ps | 10.2 ps (30 samples) | | | schematic, `cmshift` |
 
-The figures of the first three blocks come from the clean-clone run of `.ci/run` at commit 308ae0f, whose `signoff run` read them from the files in `build/signoff/rastim/spec/`.
-That run failed in the `offset` bench (a deck error fixed in the next commit) and at the slow corner of `chain` (an operating point that did not converge, now replaced by a supply ramp), so the offset, chain, zero-crossing and power figures of this commit are read in the next CI run.
-The ring period at ss_cold comes from `signoff sim signoff/rastim.toml ring --corner ss_cold` after the bench's stop time was lengthened.
+The linearity, sensitivity, pulse and margin figures come from the clean-clone run of `.ci/run` at commit 308ae0f.
+The ring periods, offset and CM-shift sigmas come from `signoff sim signoff/rastim.toml BENCH` runs of the present ring and benches (`--corner` and `--at wide=` as listed).
+The whole-chain figures are those of the CI log of this commit.
 
 CPU time of one run, measured in single runs on this machine: `lin100` 2 min 22 s (without the ring, which adds to it), the whole-chain staircase with co-simulated logic 9 min 48 s (with a free-running replica ring, since limited to the warm-up), and the standard-cell logic alone 578 s for three conversions. The times of `lin25`, `offset`, `cmshift`, `zerocross` and `power` are read from the next CI log.
 
