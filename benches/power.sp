@@ -52,7 +52,8 @@ save i(vdd) v(vdd)
 tran 20p 40n uic
 meas tran supply avg i(vdd) from=20n to=40n
 if supply < 0
-  let power_mw = -supply * v(vdd)[0] * 1000
+  let supply_volts = v(vdd)[length(v(vdd)) - 1]
+  let power_mw = -supply * supply_volts * 1000
   echo "power_mw = $&power_mw"
 end
 .endc

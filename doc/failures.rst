@@ -79,3 +79,14 @@ From the ramp, the cores gave no pulses until about 30 ns.
 Cause: the 20 uA reference has to charge the gates of every fixed source on VBN, more than a picofarad, before the stages run.
 
 Fix: the benches set the bias nodes near their typical values at the start and run three warm-up conversions before the first measured level.
+
+Whole-chain code error
+----------------------
+
+The whole-chain staircase at typical read codes up to 3 LSB below floor(D/tau), at +60 mV (both windows near 72 ps, lost by the ring) and at +-150 and +180 mV, where both windows are near 190 ps and are counted correctly by the ring alone.
+
+Cause: the first group is the short-window loss above.
+The second group is suspected to be the mid capture, which BOTH clocks about 200 ps after the ring freezes while the taps can take up to 311 ps at typical to settle.
+
+Fix: not made yet.
+Both causes are open items of the pending list.
