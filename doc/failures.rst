@@ -90,3 +90,13 @@ The second group is suspected to be the mid capture, which BOTH clocks about 200
 
 Fix: not made yet.
 Both causes are open items of the pending list.
+
+Operating point of the planted fault
+------------------------------------
+
+In the CI run, the planted fault (the R stage of core N starved by its own half-input) lost the operating point of ``lin100`` at ss_cold, so sign-off counted the fault as not caught although the sensitivity fell to 1.3 ps/mV at tt and ff_hot.
+
+Cause: from the default start the solver did not find the bias point of the changed circuit at the slow corner.
+
+Fix: ``lin100`` gives the bias nodes a ``.nodeset`` near their typical values.
+With it the faulted circuit converges at ss_cold and reads 1.35 ps/mV, and the unchanged circuit reads 1.15% and 2.84 ps/mV there, as before.
