@@ -37,14 +37,14 @@ The run is `signoff run signoff/rastim.toml` at the commit that carries this REA
 | ring period at -20 C / 100 C | at least 400 ps | 1110 / 1152 ps | 1786 / 1783 ps | 753 / 807 ps | schematic, `ring` |
 | offset sigma, narrow / wide | at most 40 ps | 30.1 / 32.3 ps (30 samples each) | | | schematic, `offset` |
 | whole-chain code error over +-300 mV | at most 1 LSB | 3 LSB (unmet) | | | schematic, logic co-simulated, `chain` |
-| non-rising steps of that staircase | 0 | 2 (unmet) | | | schematic, `chain` |
+| non-rising steps of that staircase | 0 | 2 (unmet) | 6 (unmet) | | schematic, `chain` |
 | zero-crossing code error, +-24 mV in 2 mV steps (project row) | at most 1 LSB | 1 LSB | | | schematic, `zerocross` |
 | power at 100 MS/s | at most 0.8 mW | 0.857 mW (unmet) | | | schematic, logic as standard cells, `power` |
 | CM shift sigma, 0.8 V to 0.9 V | at most 15 ps | 10.2 ps (30 samples) | | | schematic, `cmshift` |
 
 The linearity, sensitivity, pulse and margin figures come from the clean-clone run of `.ci/run` at commit 308ae0f.
 The ring periods, offset and CM-shift sigmas come from `signoff sim signoff/rastim.toml BENCH` runs of the present ring and benches (`--corner` and `--at wide=` as listed).
-The whole-chain, zero-crossing and power figures come from `signoff sim` runs at tt of the same benches (the power figure read from its 0.714 mA supply current, before the bench's printout was corrected to use the final supply value).
+The whole-chain, zero-crossing and power figures come from the clean-clone run of `.ci/run` at commit 6043881 (wall time 2003 s), which also gave linearity 3.27% at ff_hot. That run failed only on the planted fault, whose bench lost its operating point at ss_cold; the next commit gives `lin100` a bias nodeset, after which `lin100` reads 2.53% and 2.63 ps/mV at tt in `signoff sim`.
 
 CPU time of one run, measured in single runs on this machine: `lin100` 2 min 22 s (without the ring, which adds to it), the whole-chain staircase with co-simulated logic 9 min 48 s (with a free-running replica ring, since limited to the warm-up), and the standard-cell logic alone 578 s for three conversions. The `power` run, with 5,140 standard-cell transistors over 40 ns, took about 14 min of wall time while other runs shared the cores. The times of the other benches are read from the CI log.
 
