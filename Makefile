@@ -4,7 +4,7 @@ CELLS := bias clock fstage rstage xnor gate order ring
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(CELLS:%=xschem/rastim_%.sch)
 NETLISTS := $(CELLS:%=build/spice/rastim_%.spice)
-STIMULI := lin100 lin25 cmshift chain zerocross power
+STIMULI := lin100 lin25 cmshift chain chain25 zerocross power
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all schematics netlists stimuli logic cosim test test-measure test-logic signoff check staircase clean
@@ -37,7 +37,7 @@ build/cosim/rastim_logic.vvp: benches/logic_cosim.sv rtl/rastim_logic.sv
 # column staircases for the benches
 build/stimulus/lin100.inc: tools/stair.py
 	@mkdir -p build/stimulus
-	python3 tools/stair.py --levels 21 --start-mv -300 --stop-mv 300 --period-ns 10 --out $@
+	python3 tools/stair.py --levels 21 --start-mv -300 --stop-mv 300 --period-ns 10 --warmup 3 --out $@
 build/stimulus/lin25.inc: tools/stair.py
 	@mkdir -p build/stimulus
 	python3 tools/stair.py --levels 17 --start-mv -400 --stop-mv 400 --period-ns 40 --out $@
@@ -47,6 +47,9 @@ build/stimulus/cmshift.inc: tools/stair.py
 build/stimulus/chain.inc: tools/stair.py
 	@mkdir -p build/stimulus
 	python3 tools/stair.py --levels 21 --start-mv -300 --stop-mv 300 --period-ns 10 --warmup 3 --out $@
+build/stimulus/chain25.inc: tools/stair.py
+	@mkdir -p build/stimulus
+	python3 tools/stair.py --levels 9 --start-mv -400 --stop-mv 400 --period-ns 40 --delay-ns 10 --warmup 1 --out $@
 build/stimulus/zerocross.inc: tools/stair.py
 	@mkdir -p build/stimulus
 	python3 tools/stair.py --levels 25 --start-mv -24 --stop-mv 24 --period-ns 10 --warmup 3 --out $@
@@ -55,9 +58,11 @@ build/stimulus/power.inc: tools/stair.py
 	python3 tools/stair.py --levels 2 --start-mv -300 --stop-mv 300 --period-ns 10 --out $@
 
 # the main job: whole converter at typical over a +-300 mV staircase
+# print the table even when a row misses, then return the run's status
 staircase: all
-	signoff sim signoff/rastim.toml chain --corner tt
-	@column -s, -t build/signoff/rastim.sim.chain/spec/chain/tt/chain.csv
+	@status=0; signoff sim signoff/rastim.toml chain --corner tt || status=$$?; \
+	cut -d, -f2,13- build/signoff/rastim.sim.chain/spec/chain/tt/chain.csv | column -s, -t || status=1; \
+	exit $$status
 
 test: test-measure test-logic
 

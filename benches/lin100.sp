@@ -61,7 +61,7 @@ crst rst 0 20f
 set wr_singlescale
 set wr_vecnames
 save v(ck) v(pulsep) v(pulsen)
-tran 20p 226n
+tran 20p 246n
 wrdata lin100.txt v(ck) v(pulsep) v(pulsen)
 .endc
 .end

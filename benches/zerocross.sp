@@ -17,11 +17,11 @@ Rastim zerocross: whole converter over +-24 mV in 2 mV steps
 * logic as Icarus co-simulation, see benches/logic_cosim.spice
 .model logic_sim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/rastim_logic.vvp"] delay=1e-12
 
-* supply and reference
-* supply ramped up from zero, because the operating point fails at the slow corner
-vdd vdd 0 pwl(0 0 1n {vdd})
-iref vdd iref 20u
-rref vdd iref 1meg
+* supplies and reference
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+iref vdda iref 20u
+rref vdda iref 1meg
 
 * clock through 50 Ohm, 50 ps edges
 vck ckin_s 0 pulse(0 {vdd} {period} 50p 50p {period/2-50p} {period})
@@ -39,7 +39,7 @@ rcn vinn_s vinn 2k
 ccn vinn 0 500f
 
 * converter, each code bit loaded by a flip-flop input
-xdut vinp vinn ck_in iref range resetb code0 code1 code2 code3 code4 code5 vdd 0 rastim
+xdut vinp vinn ck_in iref range resetb code0 code1 code2 code3 code4 code5 vdda vddd 0 rastim
 ccode0 code0 0 5f
 ccode1 code1 0 5f
 ccode2 code2 0 5f
@@ -49,10 +49,11 @@ ccode5 code5 0 5f
 
 * replica of the ring with its own bias, free-running during the warm-up only, for the stage delay
 ven2 en2 0 pwl(0 0 2n 0 2.05n {vdd} 9n {vdd} 9.05n 0)
-iref2 vdd iref2 20u
-rref2 vdd iref2 1meg
-xbias2 iref2 vbn2 vbp2 vdd 0 rastim_bias
-xring2 en2 0 vbn2 vbp2 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 ringtap vdd 0 rastim_ring
+vrst2 rst2 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0)
+iref2 vdda iref2 20u
+rref2 vdda iref2 1meg
+xbias2 iref2 vbn2 vbp2 vdda 0 rastim_bias
+xring2 en2 rst2 vbn2 vbp2 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 ringtap vdda 0 rastim_ring
 cr0 r0 0 6f
 cr1 r1 0 6f
 cr2 r2 0 6f
@@ -67,14 +68,15 @@ cr10 r10 0 6f
 cr11 r11 0 6f
 cr12 ringtap 0 10f
 
-* bias near its typical operating point, so that it settles within the warm-up after the supply ramp
-.ic v(iref)=0.89 v(xdut.vbn)=0.69 v(xdut.vbp)=0.41 v(xdut.xbias.vbpc)=0.21
+* start from the operating point, with a bias guess because it can fail at the slow corner
+.nodeset v(iref)=0.89 v(xdut.vbn)=0.69 v(xdut.vbp)=0.41 v(xdut.xbias.vbpc)=0.21
+.nodeset v(iref2)=0.89 v(vbn2)=0.69 v(vbp2)=0.41 v(xbias2.vbpc)=0.21
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(xdut.ck) v(xdut.pulsep) v(xdut.pulsen) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(ringtap)
-tran 20p 300n uic
+tran 20p 300n
 let ck = v(xdut.ck)
 let pulsep = v(xdut.pulsep)
 let pulsen = v(xdut.pulsen)

@@ -379,13 +379,51 @@ def run_chain(wave, clock, threshold, options):
 
     error = max(abs(code - want) for code, want in zip(codes, expected))
     non_rising = sum(1 for before, after in zip(codes, codes[1:]) if after <= before)
+    clipped = sum(1 for code in codes if code in (CODE_MIN, CODE_MAX))
+    span = (codes[-1] - codes[0]) / 2
     if options.table:
         write_table(options.table, levels, extra)
     return [
         ("code_error_lsb", error, 0),
         ("non_rising_steps", non_rising, 0),
+        ("clipped_levels", clipped, 0),
+        ("span_codes", span, 1),
         ("tau_ps", tau * 1e12, 4),
     ]
+
+
+def run_startup(wave, clock, threshold, options):
+    for name in CODE_COLUMNS:
+        wave.column(name)
+    period = clock.need_period()
+
+    # Read the code register once in every CK period
+    times = []
+    codes = []
+    for index in range(clock.available()):
+        sample = clock.rise(index) + options.sample * period
+        if sample > clock.end:
+            break
+        bits = [wave.value_at(name, sample) >= threshold for name in CODE_COLUMNS]
+        times.append(clock.rise(index))
+        codes.append(sum(int(bit) << position for position, bit in enumerate(bits[:5])) - 32 * int(bits[5]))
+    if len(codes) < options.settled + 1:
+        raise MeasureError(f"{wave.path}: {len(codes)} codes read, fewer than {options.settled + 1}")
+    for time, code in zip(times, codes):
+        log(f"CK rise at {ns(time)}: code {code}")
+
+    # Find the first code that stays within 1 LSB of the final one
+    final = codes[-1]
+    first = len(codes)
+    while first > 0 and abs(codes[first - 1] - final) <= 1:
+        first -= 1
+    if len(codes) - first < options.settled:
+        raise MeasureError(
+            f"{wave.path}: only the last {len(codes) - first} codes lie within 1 LSB of the final code {final};"
+            f" the run ends before {options.settled} settled codes"
+        )
+    log(f"final code {final}, first code within 1 LSB of it at {ns(times[first])}")
+    return [("first_code_ns", times[first] * 1e9, 3), ("final_code", final, 0)]
 
 
 # Command line
@@ -459,6 +497,13 @@ def parse(argv):
                        help="fraction of the reading period where the bits are read (default 0.75)")
     chain.add_argument("--halve", action="store_true", help="wide mode, one LSB is two stage delays")
 
+    startup = commands.add_parser("startup", parents=[common],
+                                  help="time to the first code that stays within 1 LSB of the final code")
+    startup.add_argument("--sample", type=fraction, default=0.75,
+                         help="fraction of each CK period where the bits are read (default 0.75)")
+    startup.add_argument("--settled", type=count, default=4,
+                         help="final codes that must lie within 1 LSB of the last one (default 4)")
+
     options = parser.parse_args(argv)
     if options.command == "chain" and options.latency < 0:
         parser.error("--latency must not be negative")
@@ -467,7 +512,7 @@ def parse(argv):
 
 def main(argv=None):
     options = parse(argv)
-    runners = {"lin": run_lin, "offset": run_offset, "shift": run_shift, "chain": run_chain}
+    runners = {"lin": run_lin, "offset": run_offset, "shift": run_shift, "chain": run_chain, "startup": run_startup}
     try:
         vdd = options.vdd if options.vdd is not None else default_vdd()
         threshold = vdd / 2

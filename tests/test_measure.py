@@ -257,6 +257,8 @@ def test_chain_matching_codes(tmp_path, source):
     assert figures == {
         "code_error_lsb": 0,
         "non_rising_steps": 0,
+        "clipped_levels": 0,
+        "span_codes": (CODES_TAU_50[-1] - CODES_TAU_50[0]) / 2,
         "tau_ps": pytest.approx(50, abs=1e-3),
     }
 
@@ -286,6 +288,8 @@ def test_chain_floor_and_range(tmp_path, options, codes):
     table = tmp_path / "chain.csv"
     figures = measure_ok(*chain_args(path), *options, "--table", table)
     assert figures["code_error_lsb"] == 0
+    assert figures["clipped_levels"] == codes.count(-32) + codes.count(31)
+    assert figures["span_codes"] == (codes[-1] - codes[0]) / 2
 
     with open(table) as handle:
         rows = list(csv.DictReader(handle))
@@ -314,6 +318,44 @@ def test_chain_non_rising(tmp_path, difference, codes, steps):
     assert result.returncode == 0
     assert figures["non_rising_steps"] == steps
     assert "level 6:" in result.stderr
+
+
+# Start-up
+def startup_wave(path, codes):
+    stop = FIRST_RISE + (len(codes) + 1) * PERIOD - 0.5e-9
+    signals = {"v(ck)": clock(len(codes) + 1), **code_bits(codes, latency=0)}
+    return write_wave(path, signals, stop)
+
+
+@pytest.mark.parametrize(
+    "codes, first",
+    [
+        ([0, 0, 3, 7, 11, 12, 13, 12, 12, 13, 12], 4),
+        ([0, 0, 31, 25, 19, 14, 13, 12, 13, 12, 12], 6),
+        ([0, 12, 12, 3, 12, 12, 11, 12, 12, 12, 12], 4),
+    ],
+    ids=["from-below", "from-above", "late-glitch"],
+)
+def test_startup_first_settled_code(tmp_path, codes, first):
+    path = startup_wave(tmp_path / "startup.dat", codes)
+    figures = measure_ok("startup", "--wave", path)
+    assert figures["first_code_ns"] == pytest.approx((FIRST_RISE + first * PERIOD) * 1e9, abs=1e-3)
+    assert figures["final_code"] == codes[-1]
+
+
+def test_startup_negative_code(tmp_path):
+    codes = [0, -1, -20, -9, -10, -9, -10, -10]
+    path = startup_wave(tmp_path / "startup.dat", codes)
+    figures = measure_ok("startup", "--wave", path)
+    assert figures["final_code"] == -10
+    assert figures["first_code_ns"] == pytest.approx((FIRST_RISE + 3 * PERIOD) * 1e9, abs=1e-3)
+
+
+def test_startup_unsettled_run_fails(tmp_path):
+    path = startup_wave(tmp_path / "startup.dat", [0, 2, 4, 6, 8, 10, 12, 14])
+    result, figures = run_measure("startup", "--wave", path)
+    assert result.returncode == 1 and not figures
+    assert "settled codes" in result.stderr
 
 
 # Broken inputs
@@ -366,6 +408,12 @@ def missing_code(folder):
     return chain_args(path) + ["--tau-ps", 50], "no column v(code3)"
 
 
+def startup_missing_code(folder):
+    path = startup_wave(folder / "startup.dat", [0, 5, 5, 5, 5, 5])
+    drop_column(path, "v(code5)")
+    return ["startup", "--wave", path], "no column v(code5)"
+
+
 def code_past_end(folder):
     path = chain_wave(folder / "chain.dat", CHAIN_D, CODES_TAU_50)
     return chain_args(path) + ["--tau-ps", 50, "--latency", 2], "level 6: its code is read in period 8, past the end"
@@ -373,7 +421,8 @@ def code_past_end(folder):
 
 @pytest.mark.parametrize(
     "build",
-    [missing_file, missing_column, text_row, too_few_periods, missing_fall, missing_rise, missing_code, code_past_end],
+    [missing_file, missing_column, text_row, too_few_periods, missing_fall, missing_rise, missing_code, code_past_end,
+     startup_missing_code],
     ids=lambda build: build.__name__,
 )
 def test_broken_input_fails(tmp_path, build):

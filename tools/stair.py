@@ -38,6 +38,8 @@ def main():
     parser.add_argument("--vcm", type=float, default=0.85)
     parser.add_argument("--cm", type=str, default="", help="comma list of common modes, one per level")
     parser.add_argument("--warmup", type=int, default=1, help="warm-up conversions at the first level")
+    parser.add_argument("--delay-ns", type=float, default=None,
+                        help="time of the first CK rising edge (default one period)")
     parser.add_argument("--out", required=True)
     arguments = parser.parse_args()
 
@@ -46,7 +48,8 @@ def main():
         parser.error("--cm needs one value per level")
 
     # the first CK periods are warm-up conversions at level 0; each step falls at a CK falling edge
-    offset_ns = (arguments.warmup + 0.5) * arguments.period_ns
+    delay_ns = arguments.period_ns if arguments.delay_ns is None else arguments.delay_ns
+    offset_ns = delay_ns + (arguments.warmup - 0.5) * arguments.period_ns
     positive = points(arguments.levels, arguments.start_mv, arguments.stop_mv, 1, arguments.vcm,
                       arguments.period_ns, offset_ns, cm_levels)
     negative = points(arguments.levels, arguments.start_mv, arguments.stop_mv, -1, arguments.vcm,
