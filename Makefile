@@ -35,25 +35,25 @@ build/cosim/rastim_logic.vvp: benches/logic_cosim.sv rtl/rastim_logic.sv
 	iverilog -g2012 -o $@ benches/logic_cosim.sv rtl/rastim_logic.sv
 
 # column staircases for the benches
-build/stimulus/lin100.inc: tools/stair.py
+build/stimulus/lin100.inc: tools/stair.py Makefile
 	@mkdir -p build/stimulus
 	python3 tools/stair.py --levels 21 --start-mv -300 --stop-mv 300 --period-ns 10 --warmup 3 --out $@
-build/stimulus/lin25.inc: tools/stair.py
+build/stimulus/lin25.inc: tools/stair.py Makefile
 	@mkdir -p build/stimulus
 	python3 tools/stair.py --levels 17 --start-mv -400 --stop-mv 400 --period-ns 40 --out $@
-build/stimulus/cmshift.inc: tools/stair.py
+build/stimulus/cmshift.inc: tools/stair.py Makefile
 	@mkdir -p build/stimulus
 	python3 tools/stair.py --levels 2 --start-mv 0 --stop-mv 0 --cm 0.8,0.9 --period-ns 10 --out $@
-build/stimulus/chain.inc: tools/stair.py
+build/stimulus/chain.inc: tools/stair.py Makefile
 	@mkdir -p build/stimulus
 	python3 tools/stair.py --levels 21 --start-mv -300 --stop-mv 300 --period-ns 10 --warmup 3 --out $@
-build/stimulus/chain25.inc: tools/stair.py
+build/stimulus/chain25.inc: tools/stair.py Makefile
 	@mkdir -p build/stimulus
 	python3 tools/stair.py --levels 9 --start-mv -400 --stop-mv 400 --period-ns 40 --delay-ns 10 --warmup 1 --out $@
-build/stimulus/zerocross.inc: tools/stair.py
+build/stimulus/zerocross.inc: tools/stair.py Makefile
 	@mkdir -p build/stimulus
-	python3 tools/stair.py --levels 25 --start-mv -24 --stop-mv 24 --period-ns 10 --warmup 3 --out $@
-build/stimulus/power.inc: tools/stair.py
+	python3 tools/stair.py --levels 25 --start-mv -24 --stop-mv 24 --period-ns 10 --lead 2 --lead-mv -300 --warmup 1 --out $@
+build/stimulus/power.inc: tools/stair.py Makefile
 	@mkdir -p build/stimulus
 	python3 tools/stair.py --levels 2 --start-mv -300 --stop-mv 300 --period-ns 10 --out $@
 

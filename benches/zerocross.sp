@@ -47,39 +47,30 @@ ccode3 code3 0 5f
 ccode4 code4 0 5f
 ccode5 code5 0 5f
 
-* replica of the ring with its own bias, free-running during the warm-up only, for the stage delay
-ven2 en2 0 pwl(0 0 2n 0 2.05n {vdd} 9n {vdd} 9.05n 0)
-vrst2 rst2 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0)
-iref2 vdda iref2 20u
-rref2 vdda iref2 1meg
-xbias2 iref2 vbn2 vbp2 vdda 0 rastim_bias
-xring2 en2 rst2 vbn2 vbp2 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 ringtap vdda 0 rastim_ring
-cr0 r0 0 6f
-cr1 r1 0 6f
-cr2 r2 0 6f
-cr3 r3 0 6f
-cr4 r4 0 6f
-cr5 r5 0 6f
-cr6 r6 0 6f
-cr7 r7 0 6f
-cr8 r8 0 6f
-cr9 r9 0 6f
-cr10 r10 0 6f
-cr11 r11 0 6f
-cr12 ringtap 0 10f
-
 * start from the operating point, with a bias guess because it can fail at the slow corner
 .nodeset v(iref)=0.89 v(xdut.vbn)=0.69 v(xdut.vbp)=0.41 v(xdut.xbias.vbpc)=0.21
-.nodeset v(iref2)=0.89 v(vbn2)=0.69 v(vbp2)=0.41 v(xbias2.vbpc)=0.21
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xdut.ck) v(xdut.pulsep) v(xdut.pulsen) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(ringtap)
+save v(xdut.ck) v(xdut.pulsep) v(xdut.pulsen) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xdut.tap0) v(xdut.tap1) v(xdut.tap2) v(xdut.tap3) v(xdut.tap4) v(xdut.tap5) v(xdut.tap6) v(xdut.tap7) v(xdut.tap8) v(xdut.tap9) v(xdut.tap10) v(xdut.tap11) v(xdut.tap12)
 tran 20p 300n
 let ck = v(xdut.ck)
 let pulsep = v(xdut.pulsep)
 let pulsen = v(xdut.pulsen)
-wrdata zerocross.txt ck pulsep pulsen v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(ringtap)
+let tap0 = v(xdut.tap0)
+let tap1 = v(xdut.tap1)
+let tap2 = v(xdut.tap2)
+let tap3 = v(xdut.tap3)
+let tap4 = v(xdut.tap4)
+let tap5 = v(xdut.tap5)
+let tap6 = v(xdut.tap6)
+let tap7 = v(xdut.tap7)
+let tap8 = v(xdut.tap8)
+let tap9 = v(xdut.tap9)
+let tap10 = v(xdut.tap10)
+let tap11 = v(xdut.tap11)
+let tap12 = v(xdut.tap12)
+wrdata zerocross.txt ck pulsep pulsen v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12
 .endc
 .end

@@ -100,3 +100,25 @@ Cause: from the default start the solver did not find the bias point of the chan
 
 Fix: ``lin100`` gives the bias nodes a ``.nodeset`` near their typical values.
 With it the faulted circuit converges at ss_cold and reads 1.35 ps/mV, and the unchanged circuit reads 1.15% and 2.84 ps/mV there, as before.
+
+Unsettled first levels of the transfer bench
+--------------------------------------------
+
+With one warm-up conversion, ``lin100`` read the -300 mV level 21 ps more negative than the whole-chain bench, and the difference fell to 12, 6, 3 and 2 ps over the next levels.
+The linearity at typical read 2.53%, against 1.66% for the same circuit with three warm-up conversions.
+
+Cause: the bench starts from the DC operating point, but in periodic operation the switching moves the average of the bias nodes, which settle with a time constant near 15 ns.
+The first measured level came 20 ns after the start, so the end level of the fit carried the settling error.
+
+Fix: ``lin100`` runs three warm-up conversions, so its first level is measured 40 ns after the start.
+It then agrees with the settled whole-chain bench within 1.1 ps at every level at typical.
+
+Power read before the bias had settled
+--------------------------------------
+
+The first power figure, 0.857 mW at typical, was averaged from 20 to 40 ns of a run that started from a supply ramp with preset bias nodes.
+From the operating point, with each block on its own supply, the same circuit draws 1.00 mW: bias 44 uW, clock 64 uW, VTC 238 uW, ring 255 uW and logic 399 uW.
+
+Cause: the bias branch had not reached its DC current in the ramped run.
+
+Fix: the power bench starts from the operating point with the logic supply off, because that point does not converge with the standard cells powered, and raises the logic supply within 0.5 ns while RESET_B is held.

@@ -245,6 +245,46 @@ def ring_tau(wave, threshold, options):
     return period / (2 * options.stages)
 
 
+def tap_tau(wave, clock, threshold, options):
+    """Mean stage delay from the tap transitions of one CK high phase, inside the gated runs."""
+    start = float(clock.rises[options.tau_period]) if options.tau_period < clock.rises.size else None
+    if start is None:
+        raise MeasureError(f"{wave.path}: no CK period {options.tau_period} to take the stage delay from")
+    stop = first_between(clock.falls, start, clock.end + 1)
+    if stop is None:
+        raise MeasureError(f"{wave.path}: CK does not fall after {ns(start)}, so the stage delay has no window")
+
+    # Merge every tap transition of that phase
+    times = []
+    for stage in range(options.stages):
+        values = wave.column(f"v(tap{stage})")
+        for rising in (True, False):
+            edges = crossings(wave.time, values, threshold, rising)
+            times.extend(edges[(edges > start) & (edges < stop)])
+    times = np.sort(np.array(times))
+    if times.size < 4:
+        raise MeasureError(f"{wave.path}: {times.size} tap transitions in the CK period at {ns(start)}, too few for the stage delay")
+
+    # Keep the spacings inside each run, an even number of them, so that unequal rise and
+    # fall delays average out, and drop the gaps between the windows
+    spacing = np.diff(times)
+    gap = spacing >= 1.8 * np.median(spacing)
+    inside = []
+    run = []
+    for value, is_gap in zip(spacing, gap):
+        if is_gap:
+            inside.extend(run[:len(run) // 2 * 2])
+            run = []
+        else:
+            run.append(value)
+    inside.extend(run[:len(run) // 2 * 2])
+    inside = np.array(inside)
+    if inside.size < 6:
+        raise MeasureError(f"{wave.path}: {inside.size} stage spacings inside the gated runs, too few for the stage delay")
+    log(f"stage delay from {inside.size} tap spacings in the CK period at {ns(start)}")
+    return float(inside.mean())
+
+
 def expected_code(difference, tau, halve):
     step = 2 * tau if halve else tau
     return min(CODE_MAX, max(CODE_MIN, math.floor(difference / step)))
@@ -366,8 +406,10 @@ def run_chain(wave, clock, threshold, options):
         wave.column(name)
     if options.tau_ps is not None:
         tau = options.tau_ps * 1e-12
-    else:
+    elif options.ring_col is not None:
         tau = ring_tau(wave, threshold, options)
+    else:
+        tau = tap_tau(wave, clock, threshold, options)
 
     # Compare the codes with the quantised D
     levels = measure_levels(wave, clock, threshold, options)
@@ -491,6 +533,9 @@ def parse(argv):
     source = chain.add_mutually_exclusive_group(required=True)
     source.add_argument("--tau-ps", type=positive, help="ring stage delay in ps")
     source.add_argument("--ring-col", help="free-running ring tap column, e.g. v(ringtap)")
+    source.add_argument("--tau-period", type=int,
+                        help="CK period (0 is the first in the file) whose gated runs give the stage delay"
+                             " from the columns v(tap0) to v(tapN-1)")
     chain.add_argument("--stages", type=count, default=13, help="ring stages (default 13)")
     chain.add_argument("--latency", type=int, default=1, help="periods from conversion to code (default 1)")
     chain.add_argument("--sample", type=fraction, default=0.75,
@@ -507,6 +552,8 @@ def parse(argv):
     options = parser.parse_args(argv)
     if options.command == "chain" and options.latency < 0:
         parser.error("--latency must not be negative")
+    if options.command == "chain" and options.tau_period is not None and options.tau_period < 0:
+        parser.error("--tau-period must not be negative")
     return options
 
 

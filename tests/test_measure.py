@@ -320,6 +320,51 @@ def test_chain_non_rising(tmp_path, difference, codes, steps):
     assert "level 6:" in result.stderr
 
 
+# Stage delay from the taps of a gated ring
+def gated_taps(windows, spacings, stages=13):
+    """Tap waveforms of a ring that runs only inside the windows, keeping its phase between them."""
+    events = {stage: [] for stage in range(stages)}
+    state = [bool(stage % 2) for stage in range(stages)]
+    transition = 0
+    elapsed = 0.0
+    following = spacings[0]
+    for start, stop in windows:
+        # the next transition is due once the ring has run for 'following' more
+        time = start + following
+        while time < stop:
+            stage = transition % stages
+            state[stage] = not state[stage]
+            events[stage].append((time, state[stage]))
+            transition += 1
+            time += spacings[transition % len(spacings)]
+        following = time - stop
+    return {f"v(tap{stage})": pwl(bool(stage % 2), events[stage]) for stage in range(stages)}
+
+
+def tap_wave(path, difference, codes, spacings):
+    periods = len(difference) + 1
+    stop = FIRST_RISE + periods * PERIOD - 0.5e-9
+    windows = [(FIRST_RISE + 1.0e-9, FIRST_RISE + 1.45e-9), (FIRST_RISE + 3.0e-9, FIRST_RISE + 3.4e-9)]
+    extra = {**code_bits(codes), **gated_taps(windows, spacings)}
+    return staircase(path, [edges_for(value) for value in difference], periods, extra=extra)
+
+
+@pytest.mark.parametrize("spacings", [[50 * PS], [44 * PS, 56 * PS], [56 * PS, 44 * PS]],
+                         ids=["equal", "rise-short", "fall-short"])
+def test_chain_tau_from_taps(tmp_path, spacings):
+    path = tap_wave(tmp_path / "taps.dat", CHAIN_D, CODES_TAU_50, spacings)
+    figures = measure_ok(*chain_args(path), "--tau-period", 0)
+    assert figures["tau_ps"] == pytest.approx(50, abs=0.6)
+    assert figures["code_error_lsb"] == 0
+
+
+def test_chain_tau_from_taps_scales(tmp_path):
+    path = tap_wave(tmp_path / "taps.dat", CHAIN_D, CODES_TAU_50, [25 * PS])
+    figures = measure_ok(*chain_args(path), "--tau-period", 0)
+    assert figures["tau_ps"] == pytest.approx(25, abs=0.3)
+    assert figures["code_error_lsb"] == 16
+
+
 # Start-up
 def startup_wave(path, codes):
     stop = FIRST_RISE + (len(codes) + 1) * PERIOD - 0.5e-9
@@ -414,6 +459,16 @@ def startup_missing_code(folder):
     return ["startup", "--wave", path], "no column v(code5)"
 
 
+def taps_missing(folder):
+    path = chain_wave(folder / "chain.dat", CHAIN_D, CODES_TAU_50)
+    return chain_args(path) + ["--tau-period", 0], "no column v(tap0)"
+
+
+def taps_idle(folder):
+    path = tap_wave(folder / "idle.dat", CHAIN_D, CODES_TAU_50, [50 * PS])
+    return chain_args(path) + ["--tau-period", 3], "too few for the stage delay"
+
+
 def code_past_end(folder):
     path = chain_wave(folder / "chain.dat", CHAIN_D, CODES_TAU_50)
     return chain_args(path) + ["--tau-ps", 50, "--latency", 2], "level 6: its code is read in period 8, past the end"
@@ -422,7 +477,7 @@ def code_past_end(folder):
 @pytest.mark.parametrize(
     "build",
     [missing_file, missing_column, text_row, too_few_periods, missing_fall, missing_rise, missing_code, code_past_end,
-     startup_missing_code],
+     startup_missing_code, taps_missing, taps_idle],
     ids=lambda build: build.__name__,
 )
 def test_broken_input_fails(tmp_path, build):
