@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/spice/rastim_%.spice)
 STIMULI := lin100 lin25 cmshift chain zerocross power
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all schematics netlists stimuli logic cosim test test-measure test-logic signoff check staircase clean
+.PHONY: all schematics netlists stimuli logic cosim test test-measure test-logic signoff check staircase crossed clean
 all: netlists logic cosim stimuli
 
 schematics: $(SCHEMATICS)
@@ -58,6 +58,12 @@ build/stimulus/power.inc: tools/stair.py
 staircase: all
 	signoff sim signoff/rastim.toml chain --corner tt
 	@column -s, -t build/signoff/rastim.sim.chain/spec/chain/tt/chain.csv
+
+# VTC transfer at crossings of process, supply, temperature and parasitics, outside CI
+CROSSED := ss_hot_low,ss_cold_high,ff_cold_low,ff_cold_high,ff_hot_wcs,ss_cold_bcs,sf_tt,fs_tt,sf_hot_low,fs_cold_high
+crossed: all
+	-signoff sim tests/crossed/rastim_crossed.toml lin100 --corner $(CROSSED) -j 2 --out build/signoff/crossed
+	@column -s, -t build/signoff/crossed/spec/values.csv
 
 test: test-measure test-logic
 

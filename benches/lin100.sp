@@ -54,8 +54,9 @@ csr sr 0 3f
 cck ck 0 80f
 crst rst 0 20f
 
-* bias guess for the operating point, which can fail at the slow corner
+* bias and starved-node guesses for the operating point, which can fail at the slow corner
 .nodeset v(iref)=0.89 v(vbn)=0.69 v(vbp)=0.41 v(xbias.vbpc)=0.21
+.nodeset v(xvtc.xfp.x)=1.2 v(xvtc.xrp.x)=1.2 v(xvtc.xfn.x)=1.2 v(xvtc.xrn.x)=1.2
 
 .control
 set wr_singlescale

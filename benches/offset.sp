@@ -56,6 +56,9 @@ csr sr 0 3f
 cck ck 0 80f
 crst rst 0 20f
 
+* starved-node guess for the operating point, which can fail at the slow corner
+.nodeset v(xvtc.xfp.x)=1.2 v(xvtc.xrp.x)=1.2 v(xvtc.xfn.x)=1.2 v(xvtc.xrn.x)=1.2
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -295,290 +295,270 @@ C {lab_pin.sym} 1240 1320 0 0 {name=l158 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1280 1350 0 1 {name=l159 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280 1320 0 1 {name=l160 sig_type=std_logic lab=VSS}
 T {starving source} 1300 1360 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1320 0 0 {name=MS10A l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1320 0 0 {name=MRIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1700 1350 0 1 {name=l161 sig_type=std_logic lab=S10P}
-C {lab_pin.sym} 1660 1320 0 0 {name=l162 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1700 1350 0 1 {name=l161 sig_type=std_logic lab=RANGEB}
+C {lab_pin.sym} 1660 1320 0 0 {name=l162 sig_type=std_logic lab=RANGE}
 C {lab_pin.sym} 1700 1290 0 1 {name=l163 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1700 1320 0 1 {name=l164 sig_type=std_logic lab=VDD}
-T {starving source} 1720 1360 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1320 0 0 {name=MS10B l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+T {local RANGE complement} 1720 1360 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1320 0 0 {name=MRIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2120 1350 0 1 {name=l165 sig_type=std_logic lab=D10}
-C {lab_pin.sym} 2080 1320 0 0 {name=l166 sig_type=std_logic lab=D9}
-C {lab_pin.sym} 2120 1290 0 1 {name=l167 sig_type=std_logic lab=S10P}
-C {lab_pin.sym} 2120 1320 0 1 {name=l168 sig_type=std_logic lab=VDD}
-T {switch} 2140 1360 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1540 0 0 {name=MS10C l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+C {lab_pin.sym} 2120 1290 0 1 {name=l165 sig_type=std_logic lab=RANGEB}
+C {lab_pin.sym} 2080 1320 0 0 {name=l166 sig_type=std_logic lab=RANGE}
+C {lab_pin.sym} 2120 1350 0 1 {name=l167 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 1320 0 1 {name=l168 sig_type=std_logic lab=VSS}
+T {inverter} 2140 1360 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1540 0 0 {name=MTN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 1510 0 1 {name=l169 sig_type=std_logic lab=D10}
-C {lab_pin.sym} -20 1540 0 0 {name=l170 sig_type=std_logic lab=D9}
-C {lab_pin.sym} 20 1570 0 1 {name=l171 sig_type=std_logic lab=S10N}
+C {lab_pin.sym} 20 1510 0 1 {name=l169 sig_type=std_logic lab=DM}
+C {lab_pin.sym} -20 1540 0 0 {name=l170 sig_type=std_logic lab=RANGEB}
+C {lab_pin.sym} 20 1570 0 1 {name=l171 sig_type=std_logic lab=D5}
 C {lab_pin.sym} 20 1540 0 1 {name=l172 sig_type=std_logic lab=VSS}
-T {switch} 40 1580 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1540 0 0 {name=MS10D l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+T {narrow tap, transmission gate} 40 1580 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1540 0 0 {name=MTN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 440 1510 0 1 {name=l173 sig_type=std_logic lab=S10N}
-C {lab_pin.sym} 400 1540 0 0 {name=l174 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 440 1570 0 1 {name=l175 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 440 1540 0 1 {name=l176 sig_type=std_logic lab=VSS}
-T {starving source} 460 1580 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1540 0 0 {name=MRIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+C {lab_pin.sym} 440 1570 0 1 {name=l173 sig_type=std_logic lab=DM}
+C {lab_pin.sym} 400 1540 0 0 {name=l174 sig_type=std_logic lab=RANGE}
+C {lab_pin.sym} 440 1510 0 1 {name=l175 sig_type=std_logic lab=D5}
+C {lab_pin.sym} 440 1540 0 1 {name=l176 sig_type=std_logic lab=VDD}
+T {narrow tap} 460 1580 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1540 0 0 {name=MTW1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 860 1570 0 1 {name=l177 sig_type=std_logic lab=RANGEB}
+C {lab_pin.sym} 860 1510 0 1 {name=l177 sig_type=std_logic lab=DM}
 C {lab_pin.sym} 820 1540 0 0 {name=l178 sig_type=std_logic lab=RANGE}
-C {lab_pin.sym} 860 1510 0 1 {name=l179 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 860 1540 0 1 {name=l180 sig_type=std_logic lab=VDD}
-T {local RANGE complement} 880 1580 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1540 0 0 {name=MRIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+C {lab_pin.sym} 860 1570 0 1 {name=l179 sig_type=std_logic lab=D9}
+C {lab_pin.sym} 860 1540 0 1 {name=l180 sig_type=std_logic lab=VSS}
+T {wide tap, transmission gate} 880 1580 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1540 0 0 {name=MTW2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1280 1510 0 1 {name=l181 sig_type=std_logic lab=RANGEB}
-C {lab_pin.sym} 1240 1540 0 0 {name=l182 sig_type=std_logic lab=RANGE}
-C {lab_pin.sym} 1280 1570 0 1 {name=l183 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280 1540 0 1 {name=l184 sig_type=std_logic lab=VSS}
-T {inverter} 1300 1580 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1540 0 0 {name=MTN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+C {lab_pin.sym} 1280 1570 0 1 {name=l181 sig_type=std_logic lab=DM}
+C {lab_pin.sym} 1240 1540 0 0 {name=l182 sig_type=std_logic lab=RANGEB}
+C {lab_pin.sym} 1280 1510 0 1 {name=l183 sig_type=std_logic lab=D9}
+C {lab_pin.sym} 1280 1540 0 1 {name=l184 sig_type=std_logic lab=VDD}
+T {wide tap} 1300 1580 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1540 0 0 {name=MDB0P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1700 1510 0 1 {name=l185 sig_type=std_logic lab=DM}
-C {lab_pin.sym} 1660 1540 0 0 {name=l186 sig_type=std_logic lab=RANGEB}
-C {lab_pin.sym} 1700 1570 0 1 {name=l187 sig_type=std_logic lab=D6}
-C {lab_pin.sym} 1700 1540 0 1 {name=l188 sig_type=std_logic lab=VSS}
-T {narrow tap, transmission gate} 1720 1580 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1540 0 0 {name=MTN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+C {lab_pin.sym} 1700 1570 0 1 {name=l185 sig_type=std_logic lab=CKDA}
+C {lab_pin.sym} 1660 1540 0 0 {name=l186 sig_type=std_logic lab=DM}
+C {lab_pin.sym} 1700 1510 0 1 {name=l187 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1700 1540 0 1 {name=l188 sig_type=std_logic lab=VDD}
+T {restores the slow starved edge} 1720 1580 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1540 0 0 {name=MDB0N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2120 1570 0 1 {name=l189 sig_type=std_logic lab=DM}
-C {lab_pin.sym} 2080 1540 0 0 {name=l190 sig_type=std_logic lab=RANGE}
-C {lab_pin.sym} 2120 1510 0 1 {name=l191 sig_type=std_logic lab=D6}
-C {lab_pin.sym} 2120 1540 0 1 {name=l192 sig_type=std_logic lab=VDD}
-T {narrow tap} 2140 1580 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1760 0 0 {name=MTW1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+C {lab_pin.sym} 2120 1510 0 1 {name=l189 sig_type=std_logic lab=CKDA}
+C {lab_pin.sym} 2080 1540 0 0 {name=l190 sig_type=std_logic lab=DM}
+C {lab_pin.sym} 2120 1570 0 1 {name=l191 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 1540 0 1 {name=l192 sig_type=std_logic lab=VSS}
+T {restores the edge} 2140 1580 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1760 0 0 {name=MDB1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 1730 0 1 {name=l193 sig_type=std_logic lab=DM}
-C {lab_pin.sym} -20 1760 0 0 {name=l194 sig_type=std_logic lab=RANGE}
-C {lab_pin.sym} 20 1790 0 1 {name=l195 sig_type=std_logic lab=D10}
-C {lab_pin.sym} 20 1760 0 1 {name=l196 sig_type=std_logic lab=VSS}
-T {wide tap, transmission gate} 40 1800 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 1760 0 0 {name=MTW2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+C {lab_pin.sym} 20 1790 0 1 {name=l193 sig_type=std_logic lab=CKDI}
+C {lab_pin.sym} -20 1760 0 0 {name=l194 sig_type=std_logic lab=CKDA}
+C {lab_pin.sym} 20 1730 0 1 {name=l195 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1760 0 1 {name=l196 sig_type=std_logic lab=VDD}
+T {buffer} 40 1800 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1760 0 0 {name=MDB1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 440 1790 0 1 {name=l197 sig_type=std_logic lab=DM}
-C {lab_pin.sym} 400 1760 0 0 {name=l198 sig_type=std_logic lab=RANGEB}
-C {lab_pin.sym} 440 1730 0 1 {name=l199 sig_type=std_logic lab=D10}
-C {lab_pin.sym} 440 1760 0 1 {name=l200 sig_type=std_logic lab=VDD}
-T {wide tap} 460 1800 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1760 0 0 {name=MDB1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+C {lab_pin.sym} 440 1730 0 1 {name=l197 sig_type=std_logic lab=CKDI}
+C {lab_pin.sym} 400 1760 0 0 {name=l198 sig_type=std_logic lab=CKDA}
+C {lab_pin.sym} 440 1790 0 1 {name=l199 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 440 1760 0 1 {name=l200 sig_type=std_logic lab=VSS}
+T {buffer} 460 1800 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1760 0 0 {name=MDB2P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 860 1790 0 1 {name=l201 sig_type=std_logic lab=CKDI}
-C {lab_pin.sym} 820 1760 0 0 {name=l202 sig_type=std_logic lab=DM}
+C {lab_pin.sym} 860 1790 0 1 {name=l201 sig_type=std_logic lab=CKD}
+C {lab_pin.sym} 820 1760 0 0 {name=l202 sig_type=std_logic lab=CKDI}
 C {lab_pin.sym} 860 1730 0 1 {name=l203 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 860 1760 0 1 {name=l204 sig_type=std_logic lab=VDD}
-T {restores the slow starved edge} 880 1800 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1760 0 0 {name=MDB1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+T {drives both R stages and the reset gate} 880 1800 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1760 0 0 {name=MDB2N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1280 1730 0 1 {name=l205 sig_type=std_logic lab=CKDI}
-C {lab_pin.sym} 1240 1760 0 0 {name=l206 sig_type=std_logic lab=DM}
+C {lab_pin.sym} 1280 1730 0 1 {name=l205 sig_type=std_logic lab=CKD}
+C {lab_pin.sym} 1240 1760 0 0 {name=l206 sig_type=std_logic lab=CKDI}
 C {lab_pin.sym} 1280 1790 0 1 {name=l207 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280 1760 0 1 {name=l208 sig_type=std_logic lab=VSS}
-T {restores the edge} 1300 1800 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1760 0 0 {name=MDB2P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
+T {driver} 1300 1800 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1760 0 0 {name=MR1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1700 1790 0 1 {name=l209 sig_type=std_logic lab=CKD}
-C {lab_pin.sym} 1660 1760 0 0 {name=l210 sig_type=std_logic lab=CKDI}
+C {lab_pin.sym} 1700 1790 0 1 {name=l209 sig_type=std_logic lab=RX}
+C {lab_pin.sym} 1660 1760 0 0 {name=l210 sig_type=std_logic lab=CK}
 C {lab_pin.sym} 1700 1730 0 1 {name=l211 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1700 1760 0 1 {name=l212 sig_type=std_logic lab=VDD}
-T {drives both R stages and the reset gate} 1720 1800 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1760 0 0 {name=MDB2N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+T {NOR2 series pair} 1720 1800 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1760 0 0 {name=MR2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2120 1730 0 1 {name=l213 sig_type=std_logic lab=CKD}
-C {lab_pin.sym} 2080 1760 0 0 {name=l214 sig_type=std_logic lab=CKDI}
-C {lab_pin.sym} 2120 1790 0 1 {name=l215 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2120 1760 0 1 {name=l216 sig_type=std_logic lab=VSS}
-T {driver} 2140 1800 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1980 0 0 {name=MR1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+C {lab_pin.sym} 2120 1790 0 1 {name=l213 sig_type=std_logic lab=RSTB}
+C {lab_pin.sym} 2080 1760 0 0 {name=l214 sig_type=std_logic lab=CKD}
+C {lab_pin.sym} 2120 1730 0 1 {name=l215 sig_type=std_logic lab=RX}
+C {lab_pin.sym} 2120 1760 0 1 {name=l216 sig_type=std_logic lab=VDD}
+T {NOR2 series pair} 2140 1800 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1980 0 0 {name=MR3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 2010 0 1 {name=l217 sig_type=std_logic lab=RX}
+C {lab_pin.sym} 20 1950 0 1 {name=l217 sig_type=std_logic lab=RSTB}
 C {lab_pin.sym} -20 1980 0 0 {name=l218 sig_type=std_logic lab=CK}
-C {lab_pin.sym} 20 1950 0 1 {name=l219 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 1980 0 1 {name=l220 sig_type=std_logic lab=VDD}
-T {NOR2 series pair} 40 2020 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 1980 0 0 {name=MR2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+C {lab_pin.sym} 20 2010 0 1 {name=l219 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1980 0 1 {name=l220 sig_type=std_logic lab=VSS}
+T {NOR2} 40 2020 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1980 0 0 {name=MR4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 440 2010 0 1 {name=l221 sig_type=std_logic lab=RSTB}
+C {lab_pin.sym} 440 1950 0 1 {name=l221 sig_type=std_logic lab=RSTB}
 C {lab_pin.sym} 400 1980 0 0 {name=l222 sig_type=std_logic lab=CKD}
-C {lab_pin.sym} 440 1950 0 1 {name=l223 sig_type=std_logic lab=RX}
-C {lab_pin.sym} 440 1980 0 1 {name=l224 sig_type=std_logic lab=VDD}
-T {NOR2 series pair} 460 2020 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1980 0 0 {name=MR3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+C {lab_pin.sym} 440 2010 0 1 {name=l223 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 440 1980 0 1 {name=l224 sig_type=std_logic lab=VSS}
+T {NOR2} 460 2020 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1980 0 0 {name=MR5P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 860 1950 0 1 {name=l225 sig_type=std_logic lab=RSTB}
-C {lab_pin.sym} 820 1980 0 0 {name=l226 sig_type=std_logic lab=CK}
-C {lab_pin.sym} 860 2010 0 1 {name=l227 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 860 1980 0 1 {name=l228 sig_type=std_logic lab=VSS}
-T {NOR2} 880 2020 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1980 0 0 {name=MR4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+C {lab_pin.sym} 860 2010 0 1 {name=l225 sig_type=std_logic lab=RSTI}
+C {lab_pin.sym} 820 1980 0 0 {name=l226 sig_type=std_logic lab=RSTB}
+C {lab_pin.sym} 860 1950 0 1 {name=l227 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 860 1980 0 1 {name=l228 sig_type=std_logic lab=VDD}
+T {buffer} 880 2020 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1980 0 0 {name=MR5N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1280 1950 0 1 {name=l229 sig_type=std_logic lab=RSTB}
-C {lab_pin.sym} 1240 1980 0 0 {name=l230 sig_type=std_logic lab=CKD}
+C {lab_pin.sym} 1280 1950 0 1 {name=l229 sig_type=std_logic lab=RSTI}
+C {lab_pin.sym} 1240 1980 0 0 {name=l230 sig_type=std_logic lab=RSTB}
 C {lab_pin.sym} 1280 2010 0 1 {name=l231 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280 1980 0 1 {name=l232 sig_type=std_logic lab=VSS}
-T {NOR2} 1300 2020 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1980 0 0 {name=MR5P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+T {buffer} 1300 2020 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1980 0 0 {name=MR6P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1700 2010 0 1 {name=l233 sig_type=std_logic lab=RSTI}
-C {lab_pin.sym} 1660 1980 0 0 {name=l234 sig_type=std_logic lab=RSTB}
+C {lab_pin.sym} 1700 2010 0 1 {name=l233 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 1660 1980 0 0 {name=l234 sig_type=std_logic lab=RSTI}
 C {lab_pin.sym} 1700 1950 0 1 {name=l235 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1700 1980 0 1 {name=l236 sig_type=std_logic lab=VDD}
-T {buffer} 1720 2020 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1980 0 0 {name=MR5N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+T {drives the ring reset devices, the order latches and the lap counters} 1720 2020 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1980 0 0 {name=MR6N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2120 1950 0 1 {name=l237 sig_type=std_logic lab=RSTI}
-C {lab_pin.sym} 2080 1980 0 0 {name=l238 sig_type=std_logic lab=RSTB}
+C {lab_pin.sym} 2120 1950 0 1 {name=l237 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 2080 1980 0 0 {name=l238 sig_type=std_logic lab=RSTI}
 C {lab_pin.sym} 2120 2010 0 1 {name=l239 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 1980 0 1 {name=l240 sig_type=std_logic lab=VSS}
-T {buffer} 2140 2020 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=MR6P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 2230 0 1 {name=l241 sig_type=std_logic lab=RST}
-C {lab_pin.sym} -20 2200 0 0 {name=l242 sig_type=std_logic lab=RSTI}
-C {lab_pin.sym} 20 2170 0 1 {name=l243 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 2200 0 1 {name=l244 sig_type=std_logic lab=VDD}
-T {drives the ring reset devices, the order latches and the lap counters} 40 2240 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 2200 0 0 {name=MR6N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 440 2170 0 1 {name=l245 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 400 2200 0 0 {name=l246 sig_type=std_logic lab=RSTI}
-C {lab_pin.sym} 440 2230 0 1 {name=l247 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 440 2200 0 1 {name=l248 sig_type=std_logic lab=VSS}
-T {driver} 460 2240 0 0 0.2 0.2 {layer=8}
-T {estimated wire loads, removed once drawn} 0 2460 0 0 0.3 0.3 {}
-C {capa.sym} 0 2520 0 0 {name=Cw0 m=1 value=2.3f}
-C {lab_pin.sym} 0 2490 0 1 {name=l249 sig_type=std_logic lab=CK}
-C {lab_pin.sym} 0 2550 0 1 {name=l250 sig_type=std_logic lab=VSS}
-C {capa.sym} 120 2520 0 0 {name=Cw1 m=1 value=1.7f}
-C {lab_pin.sym} 120 2490 0 1 {name=l251 sig_type=std_logic lab=CKD}
-C {lab_pin.sym} 120 2550 0 1 {name=l252 sig_type=std_logic lab=VSS}
-C {capa.sym} 240 2520 0 0 {name=Cw2 m=1 value=1.7f}
-C {lab_pin.sym} 240 2490 0 1 {name=l253 sig_type=std_logic lab=CKDI}
-C {lab_pin.sym} 240 2550 0 1 {name=l254 sig_type=std_logic lab=VSS}
-C {capa.sym} 360 2520 0 0 {name=Cw3 m=1 value=1.7f}
-C {lab_pin.sym} 360 2490 0 1 {name=l255 sig_type=std_logic lab=CKI}
-C {lab_pin.sym} 360 2550 0 1 {name=l256 sig_type=std_logic lab=VSS}
-C {capa.sym} 480 2520 0 0 {name=Cw4 m=1 value=1.1f}
-C {lab_pin.sym} 480 2490 0 1 {name=l257 sig_type=std_logic lab=CK_IN}
-C {lab_pin.sym} 480 2550 0 1 {name=l258 sig_type=std_logic lab=VSS}
-C {capa.sym} 600 2520 0 0 {name=Cw5 m=1 value=1.7f}
-C {lab_pin.sym} 600 2490 0 1 {name=l259 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 600 2550 0 1 {name=l260 sig_type=std_logic lab=VSS}
-C {capa.sym} 720 2520 0 0 {name=Cw6 m=1 value=1.7f}
-C {lab_pin.sym} 720 2490 0 1 {name=l261 sig_type=std_logic lab=D10}
-C {lab_pin.sym} 720 2550 0 1 {name=l262 sig_type=std_logic lab=VSS}
-C {capa.sym} 840 2520 0 0 {name=Cw7 m=1 value=1.7f}
-C {lab_pin.sym} 840 2490 0 1 {name=l263 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 840 2550 0 1 {name=l264 sig_type=std_logic lab=VSS}
-C {capa.sym} 960 2520 0 0 {name=Cw8 m=1 value=1.7f}
-C {lab_pin.sym} 960 2490 0 1 {name=l265 sig_type=std_logic lab=D3}
-C {lab_pin.sym} 960 2550 0 1 {name=l266 sig_type=std_logic lab=VSS}
-C {capa.sym} 1080 2520 0 0 {name=Cw9 m=1 value=1.7f}
-C {lab_pin.sym} 1080 2490 0 1 {name=l267 sig_type=std_logic lab=D4}
-C {lab_pin.sym} 1080 2550 0 1 {name=l268 sig_type=std_logic lab=VSS}
-C {capa.sym} 1200 2520 0 0 {name=Cw10 m=1 value=1.7f}
-C {lab_pin.sym} 1200 2490 0 1 {name=l269 sig_type=std_logic lab=D5}
-C {lab_pin.sym} 1200 2550 0 1 {name=l270 sig_type=std_logic lab=VSS}
-C {capa.sym} 1320 2520 0 0 {name=Cw11 m=1 value=2.3f}
-C {lab_pin.sym} 1320 2490 0 1 {name=l271 sig_type=std_logic lab=D6}
-C {lab_pin.sym} 1320 2550 0 1 {name=l272 sig_type=std_logic lab=VSS}
-C {capa.sym} 0 2640 0 0 {name=Cw12 m=1 value=1.7f}
-C {lab_pin.sym} 0 2610 0 1 {name=l273 sig_type=std_logic lab=D7}
-C {lab_pin.sym} 0 2670 0 1 {name=l274 sig_type=std_logic lab=VSS}
-C {capa.sym} 120 2640 0 0 {name=Cw13 m=1 value=1.7f}
-C {lab_pin.sym} 120 2610 0 1 {name=l275 sig_type=std_logic lab=D8}
-C {lab_pin.sym} 120 2670 0 1 {name=l276 sig_type=std_logic lab=VSS}
-C {capa.sym} 240 2640 0 0 {name=Cw14 m=1 value=1.7f}
-C {lab_pin.sym} 240 2610 0 1 {name=l277 sig_type=std_logic lab=D9}
-C {lab_pin.sym} 240 2670 0 1 {name=l278 sig_type=std_logic lab=VSS}
-C {capa.sym} 360 2640 0 0 {name=Cw15 m=1 value=2.3f}
-C {lab_pin.sym} 360 2610 0 1 {name=l279 sig_type=std_logic lab=DM}
-C {lab_pin.sym} 360 2670 0 1 {name=l280 sig_type=std_logic lab=VSS}
-C {capa.sym} 480 2640 0 0 {name=Cw16 m=1 value=1.7f}
-C {lab_pin.sym} 480 2610 0 1 {name=l281 sig_type=std_logic lab=RANGE}
-C {lab_pin.sym} 480 2670 0 1 {name=l282 sig_type=std_logic lab=VSS}
-C {capa.sym} 600 2640 0 0 {name=Cw17 m=1 value=1.7f}
-C {lab_pin.sym} 600 2610 0 1 {name=l283 sig_type=std_logic lab=RANGEB}
-C {lab_pin.sym} 600 2670 0 1 {name=l284 sig_type=std_logic lab=VSS}
-C {capa.sym} 720 2640 0 0 {name=Cw18 m=1 value=1.1f}
-C {lab_pin.sym} 720 2610 0 1 {name=l285 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 720 2670 0 1 {name=l286 sig_type=std_logic lab=VSS}
-C {capa.sym} 840 2640 0 0 {name=Cw19 m=1 value=2f}
-C {lab_pin.sym} 840 2610 0 1 {name=l287 sig_type=std_logic lab=RSTB}
-C {lab_pin.sym} 840 2670 0 1 {name=l288 sig_type=std_logic lab=VSS}
-C {capa.sym} 960 2640 0 0 {name=Cw20 m=1 value=1.7f}
-C {lab_pin.sym} 960 2610 0 1 {name=l289 sig_type=std_logic lab=RSTI}
-C {lab_pin.sym} 960 2670 0 1 {name=l290 sig_type=std_logic lab=VSS}
-C {capa.sym} 1080 2640 0 0 {name=Cw21 m=1 value=1.1f}
-C {lab_pin.sym} 1080 2610 0 1 {name=l291 sig_type=std_logic lab=RX}
-C {lab_pin.sym} 1080 2670 0 1 {name=l292 sig_type=std_logic lab=VSS}
-C {capa.sym} 1200 2640 0 0 {name=Cw22 m=1 value=1.1f}
-C {lab_pin.sym} 1200 2610 0 1 {name=l293 sig_type=std_logic lab=S10N}
-C {lab_pin.sym} 1200 2670 0 1 {name=l294 sig_type=std_logic lab=VSS}
-C {capa.sym} 1320 2640 0 0 {name=Cw23 m=1 value=1.1f}
-C {lab_pin.sym} 1320 2610 0 1 {name=l295 sig_type=std_logic lab=S10P}
-C {lab_pin.sym} 1320 2670 0 1 {name=l296 sig_type=std_logic lab=VSS}
-C {capa.sym} 0 2760 0 0 {name=Cw24 m=1 value=1.1f}
-C {lab_pin.sym} 0 2730 0 1 {name=l297 sig_type=std_logic lab=S1N}
-C {lab_pin.sym} 0 2790 0 1 {name=l298 sig_type=std_logic lab=VSS}
-C {capa.sym} 120 2760 0 0 {name=Cw25 m=1 value=1.1f}
-C {lab_pin.sym} 120 2730 0 1 {name=l299 sig_type=std_logic lab=S1P}
-C {lab_pin.sym} 120 2790 0 1 {name=l300 sig_type=std_logic lab=VSS}
-C {capa.sym} 240 2760 0 0 {name=Cw26 m=1 value=1.1f}
-C {lab_pin.sym} 240 2730 0 1 {name=l301 sig_type=std_logic lab=S2N}
-C {lab_pin.sym} 240 2790 0 1 {name=l302 sig_type=std_logic lab=VSS}
-C {capa.sym} 360 2760 0 0 {name=Cw27 m=1 value=1.1f}
-C {lab_pin.sym} 360 2730 0 1 {name=l303 sig_type=std_logic lab=S2P}
-C {lab_pin.sym} 360 2790 0 1 {name=l304 sig_type=std_logic lab=VSS}
-C {capa.sym} 480 2760 0 0 {name=Cw28 m=1 value=1.1f}
-C {lab_pin.sym} 480 2730 0 1 {name=l305 sig_type=std_logic lab=S3N}
-C {lab_pin.sym} 480 2790 0 1 {name=l306 sig_type=std_logic lab=VSS}
-C {capa.sym} 600 2760 0 0 {name=Cw29 m=1 value=1.1f}
-C {lab_pin.sym} 600 2730 0 1 {name=l307 sig_type=std_logic lab=S3P}
-C {lab_pin.sym} 600 2790 0 1 {name=l308 sig_type=std_logic lab=VSS}
-C {capa.sym} 720 2760 0 0 {name=Cw30 m=1 value=1.1f}
-C {lab_pin.sym} 720 2730 0 1 {name=l309 sig_type=std_logic lab=S4N}
-C {lab_pin.sym} 720 2790 0 1 {name=l310 sig_type=std_logic lab=VSS}
-C {capa.sym} 840 2760 0 0 {name=Cw31 m=1 value=1.1f}
-C {lab_pin.sym} 840 2730 0 1 {name=l311 sig_type=std_logic lab=S4P}
-C {lab_pin.sym} 840 2790 0 1 {name=l312 sig_type=std_logic lab=VSS}
-C {capa.sym} 960 2760 0 0 {name=Cw32 m=1 value=1.1f}
-C {lab_pin.sym} 960 2730 0 1 {name=l313 sig_type=std_logic lab=S5N}
-C {lab_pin.sym} 960 2790 0 1 {name=l314 sig_type=std_logic lab=VSS}
-C {capa.sym} 1080 2760 0 0 {name=Cw33 m=1 value=1.1f}
-C {lab_pin.sym} 1080 2730 0 1 {name=l315 sig_type=std_logic lab=S5P}
-C {lab_pin.sym} 1080 2790 0 1 {name=l316 sig_type=std_logic lab=VSS}
-C {capa.sym} 1200 2760 0 0 {name=Cw34 m=1 value=1.1f}
-C {lab_pin.sym} 1200 2730 0 1 {name=l317 sig_type=std_logic lab=S6N}
-C {lab_pin.sym} 1200 2790 0 1 {name=l318 sig_type=std_logic lab=VSS}
-C {capa.sym} 1320 2760 0 0 {name=Cw35 m=1 value=1.1f}
-C {lab_pin.sym} 1320 2730 0 1 {name=l319 sig_type=std_logic lab=S6P}
-C {lab_pin.sym} 1320 2790 0 1 {name=l320 sig_type=std_logic lab=VSS}
-C {capa.sym} 0 2880 0 0 {name=Cw36 m=1 value=1.1f}
-C {lab_pin.sym} 0 2850 0 1 {name=l321 sig_type=std_logic lab=S7N}
-C {lab_pin.sym} 0 2910 0 1 {name=l322 sig_type=std_logic lab=VSS}
-C {capa.sym} 120 2880 0 0 {name=Cw37 m=1 value=1.1f}
-C {lab_pin.sym} 120 2850 0 1 {name=l323 sig_type=std_logic lab=S7P}
-C {lab_pin.sym} 120 2910 0 1 {name=l324 sig_type=std_logic lab=VSS}
-C {capa.sym} 240 2880 0 0 {name=Cw38 m=1 value=1.1f}
-C {lab_pin.sym} 240 2850 0 1 {name=l325 sig_type=std_logic lab=S8N}
-C {lab_pin.sym} 240 2910 0 1 {name=l326 sig_type=std_logic lab=VSS}
-C {capa.sym} 360 2880 0 0 {name=Cw39 m=1 value=1.1f}
-C {lab_pin.sym} 360 2850 0 1 {name=l327 sig_type=std_logic lab=S8P}
-C {lab_pin.sym} 360 2910 0 1 {name=l328 sig_type=std_logic lab=VSS}
-C {capa.sym} 480 2880 0 0 {name=Cw40 m=1 value=1.1f}
-C {lab_pin.sym} 480 2850 0 1 {name=l329 sig_type=std_logic lab=S9N}
-C {lab_pin.sym} 480 2910 0 1 {name=l330 sig_type=std_logic lab=VSS}
-C {capa.sym} 600 2880 0 0 {name=Cw41 m=1 value=1.1f}
-C {lab_pin.sym} 600 2850 0 1 {name=l331 sig_type=std_logic lab=S9P}
-C {lab_pin.sym} 600 2910 0 1 {name=l332 sig_type=std_logic lab=VSS}
-C {capa.sym} 720 2880 0 0 {name=Cw42 m=1 value=3.5f}
-C {lab_pin.sym} 720 2850 0 1 {name=l333 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 720 2910 0 1 {name=l334 sig_type=std_logic lab=VSS}
-C {capa.sym} 840 2880 0 0 {name=Cw43 m=1 value=3.5f}
-C {lab_pin.sym} 840 2850 0 1 {name=l335 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 840 2910 0 1 {name=l336 sig_type=std_logic lab=VSS}
+T {driver} 2140 2020 0 0 0.2 0.2 {layer=8}
+T {estimated wire loads, removed once drawn} 0 2240 0 0 0.3 0.3 {}
+C {capa.sym} 0 2300 0 0 {name=Cw0 m=1 value=2.3f}
+C {lab_pin.sym} 0 2270 0 1 {name=l241 sig_type=std_logic lab=CK}
+C {lab_pin.sym} 0 2330 0 1 {name=l242 sig_type=std_logic lab=VSS}
+C {capa.sym} 120 2300 0 0 {name=Cw1 m=1 value=1.7f}
+C {lab_pin.sym} 120 2270 0 1 {name=l243 sig_type=std_logic lab=CKD}
+C {lab_pin.sym} 120 2330 0 1 {name=l244 sig_type=std_logic lab=VSS}
+C {capa.sym} 240 2300 0 0 {name=Cw2 m=1 value=1.7f}
+C {lab_pin.sym} 240 2270 0 1 {name=l245 sig_type=std_logic lab=CKDA}
+C {lab_pin.sym} 240 2330 0 1 {name=l246 sig_type=std_logic lab=VSS}
+C {capa.sym} 360 2300 0 0 {name=Cw3 m=1 value=1.7f}
+C {lab_pin.sym} 360 2270 0 1 {name=l247 sig_type=std_logic lab=CKDI}
+C {lab_pin.sym} 360 2330 0 1 {name=l248 sig_type=std_logic lab=VSS}
+C {capa.sym} 480 2300 0 0 {name=Cw4 m=1 value=1.7f}
+C {lab_pin.sym} 480 2270 0 1 {name=l249 sig_type=std_logic lab=CKI}
+C {lab_pin.sym} 480 2330 0 1 {name=l250 sig_type=std_logic lab=VSS}
+C {capa.sym} 600 2300 0 0 {name=Cw5 m=1 value=1.1f}
+C {lab_pin.sym} 600 2270 0 1 {name=l251 sig_type=std_logic lab=CK_IN}
+C {lab_pin.sym} 600 2330 0 1 {name=l252 sig_type=std_logic lab=VSS}
+C {capa.sym} 720 2300 0 0 {name=Cw6 m=1 value=1.7f}
+C {lab_pin.sym} 720 2270 0 1 {name=l253 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 720 2330 0 1 {name=l254 sig_type=std_logic lab=VSS}
+C {capa.sym} 840 2300 0 0 {name=Cw7 m=1 value=1.7f}
+C {lab_pin.sym} 840 2270 0 1 {name=l255 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 840 2330 0 1 {name=l256 sig_type=std_logic lab=VSS}
+C {capa.sym} 960 2300 0 0 {name=Cw8 m=1 value=1.7f}
+C {lab_pin.sym} 960 2270 0 1 {name=l257 sig_type=std_logic lab=D3}
+C {lab_pin.sym} 960 2330 0 1 {name=l258 sig_type=std_logic lab=VSS}
+C {capa.sym} 1080 2300 0 0 {name=Cw9 m=1 value=1.7f}
+C {lab_pin.sym} 1080 2270 0 1 {name=l259 sig_type=std_logic lab=D4}
+C {lab_pin.sym} 1080 2330 0 1 {name=l260 sig_type=std_logic lab=VSS}
+C {capa.sym} 1200 2300 0 0 {name=Cw10 m=1 value=2.3f}
+C {lab_pin.sym} 1200 2270 0 1 {name=l261 sig_type=std_logic lab=D5}
+C {lab_pin.sym} 1200 2330 0 1 {name=l262 sig_type=std_logic lab=VSS}
+C {capa.sym} 1320 2300 0 0 {name=Cw11 m=1 value=1.7f}
+C {lab_pin.sym} 1320 2270 0 1 {name=l263 sig_type=std_logic lab=D6}
+C {lab_pin.sym} 1320 2330 0 1 {name=l264 sig_type=std_logic lab=VSS}
+C {capa.sym} 0 2420 0 0 {name=Cw12 m=1 value=1.7f}
+C {lab_pin.sym} 0 2390 0 1 {name=l265 sig_type=std_logic lab=D7}
+C {lab_pin.sym} 0 2450 0 1 {name=l266 sig_type=std_logic lab=VSS}
+C {capa.sym} 120 2420 0 0 {name=Cw13 m=1 value=1.7f}
+C {lab_pin.sym} 120 2390 0 1 {name=l267 sig_type=std_logic lab=D8}
+C {lab_pin.sym} 120 2450 0 1 {name=l268 sig_type=std_logic lab=VSS}
+C {capa.sym} 240 2420 0 0 {name=Cw14 m=1 value=1.7f}
+C {lab_pin.sym} 240 2390 0 1 {name=l269 sig_type=std_logic lab=D9}
+C {lab_pin.sym} 240 2450 0 1 {name=l270 sig_type=std_logic lab=VSS}
+C {capa.sym} 360 2420 0 0 {name=Cw15 m=1 value=2.3f}
+C {lab_pin.sym} 360 2390 0 1 {name=l271 sig_type=std_logic lab=DM}
+C {lab_pin.sym} 360 2450 0 1 {name=l272 sig_type=std_logic lab=VSS}
+C {capa.sym} 480 2420 0 0 {name=Cw16 m=1 value=1.7f}
+C {lab_pin.sym} 480 2390 0 1 {name=l273 sig_type=std_logic lab=RANGE}
+C {lab_pin.sym} 480 2450 0 1 {name=l274 sig_type=std_logic lab=VSS}
+C {capa.sym} 600 2420 0 0 {name=Cw17 m=1 value=1.7f}
+C {lab_pin.sym} 600 2390 0 1 {name=l275 sig_type=std_logic lab=RANGEB}
+C {lab_pin.sym} 600 2450 0 1 {name=l276 sig_type=std_logic lab=VSS}
+C {capa.sym} 720 2420 0 0 {name=Cw18 m=1 value=1.1f}
+C {lab_pin.sym} 720 2390 0 1 {name=l277 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 720 2450 0 1 {name=l278 sig_type=std_logic lab=VSS}
+C {capa.sym} 840 2420 0 0 {name=Cw19 m=1 value=2f}
+C {lab_pin.sym} 840 2390 0 1 {name=l279 sig_type=std_logic lab=RSTB}
+C {lab_pin.sym} 840 2450 0 1 {name=l280 sig_type=std_logic lab=VSS}
+C {capa.sym} 960 2420 0 0 {name=Cw20 m=1 value=1.7f}
+C {lab_pin.sym} 960 2390 0 1 {name=l281 sig_type=std_logic lab=RSTI}
+C {lab_pin.sym} 960 2450 0 1 {name=l282 sig_type=std_logic lab=VSS}
+C {capa.sym} 1080 2420 0 0 {name=Cw21 m=1 value=1.1f}
+C {lab_pin.sym} 1080 2390 0 1 {name=l283 sig_type=std_logic lab=RX}
+C {lab_pin.sym} 1080 2450 0 1 {name=l284 sig_type=std_logic lab=VSS}
+C {capa.sym} 1200 2420 0 0 {name=Cw22 m=1 value=1.1f}
+C {lab_pin.sym} 1200 2390 0 1 {name=l285 sig_type=std_logic lab=S1N}
+C {lab_pin.sym} 1200 2450 0 1 {name=l286 sig_type=std_logic lab=VSS}
+C {capa.sym} 1320 2420 0 0 {name=Cw23 m=1 value=1.1f}
+C {lab_pin.sym} 1320 2390 0 1 {name=l287 sig_type=std_logic lab=S1P}
+C {lab_pin.sym} 1320 2450 0 1 {name=l288 sig_type=std_logic lab=VSS}
+C {capa.sym} 0 2540 0 0 {name=Cw24 m=1 value=1.1f}
+C {lab_pin.sym} 0 2510 0 1 {name=l289 sig_type=std_logic lab=S2N}
+C {lab_pin.sym} 0 2570 0 1 {name=l290 sig_type=std_logic lab=VSS}
+C {capa.sym} 120 2540 0 0 {name=Cw25 m=1 value=1.1f}
+C {lab_pin.sym} 120 2510 0 1 {name=l291 sig_type=std_logic lab=S2P}
+C {lab_pin.sym} 120 2570 0 1 {name=l292 sig_type=std_logic lab=VSS}
+C {capa.sym} 240 2540 0 0 {name=Cw26 m=1 value=1.1f}
+C {lab_pin.sym} 240 2510 0 1 {name=l293 sig_type=std_logic lab=S3N}
+C {lab_pin.sym} 240 2570 0 1 {name=l294 sig_type=std_logic lab=VSS}
+C {capa.sym} 360 2540 0 0 {name=Cw27 m=1 value=1.1f}
+C {lab_pin.sym} 360 2510 0 1 {name=l295 sig_type=std_logic lab=S3P}
+C {lab_pin.sym} 360 2570 0 1 {name=l296 sig_type=std_logic lab=VSS}
+C {capa.sym} 480 2540 0 0 {name=Cw28 m=1 value=1.1f}
+C {lab_pin.sym} 480 2510 0 1 {name=l297 sig_type=std_logic lab=S4N}
+C {lab_pin.sym} 480 2570 0 1 {name=l298 sig_type=std_logic lab=VSS}
+C {capa.sym} 600 2540 0 0 {name=Cw29 m=1 value=1.1f}
+C {lab_pin.sym} 600 2510 0 1 {name=l299 sig_type=std_logic lab=S4P}
+C {lab_pin.sym} 600 2570 0 1 {name=l300 sig_type=std_logic lab=VSS}
+C {capa.sym} 720 2540 0 0 {name=Cw30 m=1 value=1.1f}
+C {lab_pin.sym} 720 2510 0 1 {name=l301 sig_type=std_logic lab=S5N}
+C {lab_pin.sym} 720 2570 0 1 {name=l302 sig_type=std_logic lab=VSS}
+C {capa.sym} 840 2540 0 0 {name=Cw31 m=1 value=1.1f}
+C {lab_pin.sym} 840 2510 0 1 {name=l303 sig_type=std_logic lab=S5P}
+C {lab_pin.sym} 840 2570 0 1 {name=l304 sig_type=std_logic lab=VSS}
+C {capa.sym} 960 2540 0 0 {name=Cw32 m=1 value=1.1f}
+C {lab_pin.sym} 960 2510 0 1 {name=l305 sig_type=std_logic lab=S6N}
+C {lab_pin.sym} 960 2570 0 1 {name=l306 sig_type=std_logic lab=VSS}
+C {capa.sym} 1080 2540 0 0 {name=Cw33 m=1 value=1.1f}
+C {lab_pin.sym} 1080 2510 0 1 {name=l307 sig_type=std_logic lab=S6P}
+C {lab_pin.sym} 1080 2570 0 1 {name=l308 sig_type=std_logic lab=VSS}
+C {capa.sym} 1200 2540 0 0 {name=Cw34 m=1 value=1.1f}
+C {lab_pin.sym} 1200 2510 0 1 {name=l309 sig_type=std_logic lab=S7N}
+C {lab_pin.sym} 1200 2570 0 1 {name=l310 sig_type=std_logic lab=VSS}
+C {capa.sym} 1320 2540 0 0 {name=Cw35 m=1 value=1.1f}
+C {lab_pin.sym} 1320 2510 0 1 {name=l311 sig_type=std_logic lab=S7P}
+C {lab_pin.sym} 1320 2570 0 1 {name=l312 sig_type=std_logic lab=VSS}
+C {capa.sym} 0 2660 0 0 {name=Cw36 m=1 value=1.1f}
+C {lab_pin.sym} 0 2630 0 1 {name=l313 sig_type=std_logic lab=S8N}
+C {lab_pin.sym} 0 2690 0 1 {name=l314 sig_type=std_logic lab=VSS}
+C {capa.sym} 120 2660 0 0 {name=Cw37 m=1 value=1.1f}
+C {lab_pin.sym} 120 2630 0 1 {name=l315 sig_type=std_logic lab=S8P}
+C {lab_pin.sym} 120 2690 0 1 {name=l316 sig_type=std_logic lab=VSS}
+C {capa.sym} 240 2660 0 0 {name=Cw38 m=1 value=1.1f}
+C {lab_pin.sym} 240 2630 0 1 {name=l317 sig_type=std_logic lab=S9N}
+C {lab_pin.sym} 240 2690 0 1 {name=l318 sig_type=std_logic lab=VSS}
+C {capa.sym} 360 2660 0 0 {name=Cw39 m=1 value=1.1f}
+C {lab_pin.sym} 360 2630 0 1 {name=l319 sig_type=std_logic lab=S9P}
+C {lab_pin.sym} 360 2690 0 1 {name=l320 sig_type=std_logic lab=VSS}
+C {capa.sym} 480 2660 0 0 {name=Cw40 m=1 value=3.2f}
+C {lab_pin.sym} 480 2630 0 1 {name=l321 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 480 2690 0 1 {name=l322 sig_type=std_logic lab=VSS}
+C {capa.sym} 600 2660 0 0 {name=Cw41 m=1 value=3.2f}
+C {lab_pin.sym} 600 2630 0 1 {name=l323 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 600 2690 0 1 {name=l324 sig_type=std_logic lab=VSS}
