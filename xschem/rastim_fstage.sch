@@ -84,20 +84,20 @@ C {lab_pin.sym} 1240 220 0 0 {name=l38 sig_type=std_logic lab=CK}
 C {lab_pin.sym} 1280 190 0 1 {name=l39 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 1280 220 0 1 {name=l40 sig_type=std_logic lab=VDD}
 T {precharge switch, off while CK is high} 1300 260 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 220 0 0 {name=MSW l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 220 0 0 {name=MSW l=0.26u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1700 190 0 1 {name=l41 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1660 220 0 0 {name=l42 sig_type=std_logic lab=GSW}
 C {lab_pin.sym} 1700 250 0 1 {name=l43 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1700 220 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {steers the starving current into X until Y fires} 1720 260 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 220 0 0 {name=MSD l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+T {steers the starving current into X until Y fires, long for matching} 1720 260 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 220 0 0 {name=MSD l=0.26u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2120 190 0 1 {name=l45 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2080 220 0 0 {name=l46 sig_type=std_logic lab=GDM}
 C {lab_pin.sym} 2120 250 0 1 {name=l47 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 2120 220 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {dumps it to VDD otherwise, so TAIL never follows X to ground} 2140 260 0 0 0.2 0.2 {layer=8}
+T {dumps it to VDD otherwise, so TAIL never follows X to ground and kicks neither VIN nor VBN} 2140 260 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=MIN l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 410 0 1 {name=l49 sig_type=std_logic lab=TAIL}
@@ -112,14 +112,14 @@ C {lab_pin.sym} 400 440 0 0 {name=l54 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 440 470 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440 440 0 1 {name=l56 sig_type=std_logic lab=VSS}
 T {fixed share, 15 uA, more than half of the current so the cubic term stays small} 460 480 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 840 440 0 0 {name=CL model=cap_cmim w=4.45u l=4.45u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 840 440 0 0 {name=CL model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 840 410 0 1 {name=l57 sig_type=std_logic lab=X}
 C {lab_pin.sym} 840 470 0 1 {name=l58 sig_type=std_logic lab=VSS}
-T {30 fF MIM sets t0 near 1.2 ns and 2.7 ps/mV with the junctions} 880 480 0 0 0.2 0.2 {layer=8}
+T {10 fF MIM, with the gates and junctions t0 near 1.2 ns and 2.8 ps/mV} 880 480 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 1260 440 0 0 {name=CR model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1260 410 0 1 {name=l59 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1260 470 0 1 {name=l60 sig_type=std_logic lab=XR}
-T {wide-range extra load, 19 fF} 1300 480 0 0 0.2 0.2 {layer=8}
+T {wide-range extra load, 19 fF, 1.37 times the narrow load in total} 1300 480 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 440 0 0 {name=MRG l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1700 410 0 1 {name=l61 sig_type=std_logic lab=XR}
@@ -127,14 +127,14 @@ C {lab_pin.sym} 1660 440 0 0 {name=l62 sig_type=std_logic lab=RANGE}
 C {lab_pin.sym} 1700 470 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1700 440 0 1 {name=l64 sig_type=std_logic lab=VSS}
 T {connects the extra load when RANGE is high} 1720 480 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 440 0 0 {name=MK1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 440 0 0 {name=MK1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2120 410 0 1 {name=l65 sig_type=std_logic lab=X}
 C {lab_pin.sym} 2080 440 0 0 {name=l66 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 2120 470 0 1 {name=l67 sig_type=std_logic lab=K}
 C {lab_pin.sym} 2120 440 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {pulls X to ground once Y fires, so the edge is regenerative} 2140 480 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=MK2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+T {pulls X to ground once Y fires, so the edge regenerates and Y moves fast} 2140 480 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=MK2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 630 0 1 {name=l69 sig_type=std_logic lab=K}
 C {lab_pin.sym} -20 660 0 0 {name=l70 sig_type=std_logic lab=CK}
@@ -147,14 +147,14 @@ C {lab_pin.sym} 440 690 0 1 {name=l73 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 400 660 0 0 {name=l74 sig_type=std_logic lab=X}
 C {lab_pin.sym} 440 630 0 1 {name=l75 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 440 660 0 1 {name=l76 sig_type=std_logic lab=VDD}
-T {long devices cut threshold mismatch on the slow ramp, strong PMOS for a high trip point} 460 700 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 660 0 0 {name=MI1N l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+T {long devices cut threshold mismatch on the slow ramp} 460 700 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 660 0 0 {name=MI1N l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 860 630 0 1 {name=l77 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 820 660 0 0 {name=l78 sig_type=std_logic lab=X}
 C {lab_pin.sym} 860 690 0 1 {name=l79 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 860 660 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {first inverter} 880 700 0 0 0.2 0.2 {layer=8}
+T {1 um2, its threshold mismatch sets part of the offset} 880 700 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 660 0 0 {name=MI2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1280 690 0 1 {name=l81 sig_type=std_logic lab=A}
@@ -162,13 +162,13 @@ C {lab_pin.sym} 1240 660 0 0 {name=l82 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 1280 630 0 1 {name=l83 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1280 660 0 1 {name=l84 sig_type=std_logic lab=VDD}
 T {output inverter drives the XNOR} 1300 700 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 660 0 0 {name=MI2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 660 0 0 {name=MI2N l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1700 630 0 1 {name=l85 sig_type=std_logic lab=A}
 C {lab_pin.sym} 1660 660 0 0 {name=l86 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 1700 690 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1700 660 0 1 {name=l88 sig_type=std_logic lab=VSS}
-T {output inverter} 1720 700 0 0 0.2 0.2 {layer=8}
+T {long NMOS, its threshold on the rising Y sets part of the offset} 1720 700 0 0 0.2 0.2 {layer=8}
 T {estimated wire loads, removed once drawn} 0 920 0 0 0.3 0.3 {}
 C {capa.sym} 0 980 0 0 {name=Cw0 m=1 value=1.1f}
 C {lab_pin.sym} 0 950 0 1 {name=l89 sig_type=std_logic lab=A}
