@@ -17,7 +17,8 @@ No sample-and-hold is used.
 ```
 
 Each input drives the F stage of its own core and the R stage of the other core, so both column lines see the same load.
-Each starved stage steers a constant current (input device in parallel with a fixed source) into its MIM-loaded node while its clock is high and into VDD while it is low.
+Each starved stage steers a constant current (input device in parallel with a fixed source) into its MIM-loaded node from its clock edge until its own output fires, and into VDD for the rest of the period.
+A latch then pulls the node to ground, so the common node of the starving devices never falls with it and neither the column lines nor VBN are kicked.
 The P pulse is Δ + Tr_P − Tf_P wide, the N pulse Δ + Tr_N − Tf_N, and the differential width D = W_P − W_N is the sum of the leading window a and the trailing window b.
 
 ## Results
