@@ -49,6 +49,7 @@ ccode5 code5 0 5f
 
 * start from the operating point, with a bias guess because it can fail at the slow corner
 .nodeset v(iref)=0.89 v(xdut.vbn)=0.69 v(xdut.vbp)=0.41 v(xdut.xbias.vbpc)=0.21
+.nodeset v(xdut.xvtc.xfp.x)=1.2 v(xdut.xvtc.xrp.x)=1.2 v(xdut.xvtc.xfn.x)=1.2 v(xdut.xvtc.xrn.x)=1.2
 
 .control
 set wr_singlescale

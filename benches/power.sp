@@ -57,6 +57,7 @@ ccode5 code5 0 5f
 
 * bias guess for the operating point, which can fail at the slow corner
 .nodeset v(iref)=0.89 v(vbn)=0.69 v(vbp)=0.41 v(xbias.vbpc)=0.21
+.nodeset v(xvtc.xfp.x)=1.2 v(xvtc.xrp.x)=1.2 v(xvtc.xfn.x)=1.2 v(xvtc.xrn.x)=1.2
 
 .control
 save i(vbias) i(vclock) i(vvtc) i(vring) i(vlogic) v(vdd_bias)
