@@ -26,6 +26,7 @@ While the clock is low the same large source node floats and soaks up the precha
 Fix: the starving current now flows at all times, and a steering pair sends it into the starved node while the clock is high and into VDD while it is low.
 The common node stays near 0.5 V, so neither charge sharing nor a kick remains, and the starving devices stay in saturation.
 The cost is a static 25 uA in each of the four stages.
+The entry "Collapsing tail at the fast corner" below shows where this fix stopped short.
 
 Delay line too slow
 -------------------
@@ -36,7 +37,8 @@ The pulses were 3 to 4 ns wide and the last trailing edge came 760 ps after CK f
 Cause: each starved stage is driven by the slow edge of the previous one, so a stage took about 430 ps.
 
 Fix: about 40 uA in each stage, the narrow tap after six stages and the wide tap after ten.
-The delay is now 1.2 ns narrow and 1.6 ns wide.
+The delay was then 1.2 ns narrow and 1.6 ns wide.
+The taps later moved to five and nine stages (see "End margin lost to the longer R path").
 
 First conversion after the operating point
 ------------------------------------------
@@ -122,3 +124,78 @@ From the operating point, with each block on its own supply, the same circuit dr
 Cause: the bias branch had not reached its DC current in the ramped run.
 
 Fix: the power bench starts from the operating point with the logic supply off, because that point does not converge with the standard cells powered, and raises the logic supply within 0.5 ns while RESET_B is held.
+
+Collapsing tail at the fast corner
+----------------------------------
+
+At ff_hot the linearity over +-300 mV read 3.27%, and the trailing window carried an odd-order error of 3.4% against 1.5% for the leading one.
+Each stage's TAIL followed its starved node down to 0.1 V once the edge had fired, so VBN swung between 0.653 and 0.740 V in every conversion and the column lines sagged by 20 to 40 mV.
+With 10 pF added on VBN the linearity fell to 2.08%, which located the cause.
+
+Cause: the steering pair kept sending the current into the starved node after its edge, so the input device and the fixed source left saturation and pulled charge from their gates.
+
+Fix: self-timed steering.
+A NOR of the clock and the first inverter's output steers the current into the node only until the stage's own edge fires, and into VDD after it, so TAIL never collapses.
+A small latch pulls the node to ground once the edge has fired, which makes the edge regenerative, and is released while the clock is low.
+The linearity is now 0.41%, 0.95% and 0.18% at tt, ss_cold and ff_hot.
+The cost is static current, because the starving current now flows for the whole period (see the power figures in the README).
+
+Expansive trailing window
+-------------------------
+
+The trailing window was about twice as expansive as the leading one.
+
+Cause: the R stage drove the XNOR from its slow starved ramp through a single long-channel inverter, while the F stage had two inverters.
+
+Fix: three inverters in the R path, with the same load on the first one as in the F stage.
+
+End margin lost to the longer R path
+------------------------------------
+
+With the extra R-path inverters and the sensitivity at 3.1 ps/mV, the end margin before CK falls dropped to 470 ps at ss_cold.
+
+Fix: the narrow delay-line tap moved from six to five stages and the wide one from ten to nine, and the load was trimmed.
+The end margin is now 1200 ps at ss_cold.
+
+Operating point of the new stages at the slow corner
+----------------------------------------------------
+
+With the latch in the stages, gmin and source stepping both failed at ss_cold.
+
+Fix: every bench that starts from an operating point gives the four starved nodes a ``.nodeset`` at the supply.
+
+Narrow offset dominated by one inverter
+---------------------------------------
+
+The first self-timed stages still gave a narrow offset sigma of 28.2 ps.
+A scan that shifted one device's threshold at a time gave the shares at one sigma: second-inverter NMOS 7.2 ps, first-inverter PMOS 3.8 ps, first-inverter NMOS 3.2 ps, steering devices 2.4 and 2.2 ps, fixed source 1.6 ps and input device 1.2 ps.
+
+Fix: the second-inverter NMOS grew to 1 um by 0.26 um, the first-inverter NMOS to 1 um by 1 um, and the steering pair to 4 um by 0.26 um.
+The offset sigma is now 20.4 ps narrow and 22.5 ps wide over 30 samples.
+
+TDC of the first landing, measured alone
+----------------------------------------
+
+The TDC bench drives the gating cell, the order cell, the ring and the co-simulated logic with pulse pairs of set windows.
+On the circuit of the first landing at typical it read a code error of 3 LSB, a window error of 89.5 ps (2.06 stage delays), an EN-to-ENB skew of 47 ps inside the ring, and a mid-capture margin of -311 ps.
+No window below 78 ps moved the ring at all, pairs of +-100 ps windows read 0 and -1 instead of 2 and -3, and +-400 ps pairs read 7 and -7 instead of 9 and -10.
+
+Cause: the EN pulse passed the gating cell's driver and three or four inverters inside the ring before it reached 91 um of switch gates, and BOTH reached the mid capture before the taps had settled.
+
+Fix: see the next entry.
+
+Per-stage switches driven by one gate each
+------------------------------------------
+
+A first repair gave each ring stage its own rail switches (NMOS 3 um on EN, PMOS 3.6 um on ENB), formed EN and ENB each in one gate from true and complement phases of equal delay, and stretched every window by taking the window-ending phases from delayed copies, so that no window arrived as a runt.
+It read a code error of 4, 2 and 3 LSB and a window error of 1.28, 0.97 and 1.51 stage delays at tt, ss_cold and ff_hot.
+Each switch line carries about 73 fF, not 40 fF, because at 40 fF the stage delay rose to 68 ps at typical.
+
+The steps on the way were these.
+An AOI22 XOR with a shared pull-up node gave no EN pulse below about 100 ps, so each branch got its own inner node.
+A transmission-gate splitter driving the enable gates directly gave 80 to 100 ps edges, so the phases are split at a light node and buffered alike.
+A pass-gate XOR shorted the two N phases during its select transition, and was dropped.
+With the switching input at the top of a series pair, windows that started with P lost about 60 ps more than windows that started with N, so each pair is drawn in both orders.
+Delayed phases from weak drivers let EN couple back and made the stretch grow with the window, so the delayed copy starts from the common node through a slow first stage and a full-size driver.
+
+Cause of the remaining error: the inverter-made stretch adds 61 to 77 ps to every window and does not scale with the stage delay, and nothing in the logic takes it back, so a pair of same-sign windows reads about two stretches too much.
