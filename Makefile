@@ -4,10 +4,10 @@ CELLS := bias clock fstage rstage xnor gate order ring
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(CELLS:%=xschem/rastim_%.sch)
 NETLISTS := $(CELLS:%=build/spice/rastim_%.spice)
-STIMULI := lin100 lin25 cmshift chain zerocross power
+STIMULI := lin100 lin25 cmshift chain zerocross power vtc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all schematics netlists stimuli logic cosim test test-measure test-logic signoff check staircase clean
+.PHONY: all schematics netlists stimuli logic cosim layout test test-measure test-logic signoff check staircase clean
 all: netlists logic cosim stimuli
 
 schematics: $(SCHEMATICS)
@@ -25,6 +25,22 @@ build/spice/%.spice: xschem/%.sch
 	sed -i 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' $@
 	@grep -q '^\.subckt' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
+# drawn VTC core and the netlist that LVS compares it with
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+VTC_LEAVES := fstage rstage xnor gate order
+layout: build/layout/rastim_vtc.gds build/lvs/rastim_vtc.spice
+
+build/layout/rastim_vtc.gds: layout/rastim_vtc.tcl spice/rastim_vtc.spice $(VTC_LEAVES:%=build/spice/rastim_%.spice)
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/rastim_vtc.log 2>&1 || { tail -20 build/layout/rastim_vtc.log; exit 1; }
+	@grep '^layout:' build/layout/rastim_vtc.log
+	@test -s $@
+
+# the estimated wire loads (Cw) are ideal capacitors, which LVS must not see
+build/lvs/rastim_vtc.spice: spice/rastim_vtc.spice $(VTC_LEAVES:%=build/spice/rastim_%.spice)
+	@mkdir -p build/lvs
+	cat $^ | grep -v '^Cw' | grep -v '^\.end$$' > $@
+
 # logic as standard cells, and as an Icarus image for d_cosim in the long whole-chain benches
 logic:
 	$(MAKE) -C rtl
@@ -38,6 +54,9 @@ build/cosim/rastim_logic.vvp: benches/logic_cosim.sv rtl/rastim_logic.sv
 build/stimulus/lin100.inc: tools/stair.py
 	@mkdir -p build/stimulus
 	python3 tools/stair.py --levels 21 --start-mv -300 --stop-mv 300 --period-ns 10 --out $@
+build/stimulus/vtc.inc: tools/stair.py
+	@mkdir -p build/stimulus
+	python3 tools/stair.py --levels 2 --start-mv -300 --stop-mv 300 --period-ns 10 --out $@
 build/stimulus/lin25.inc: tools/stair.py
 	@mkdir -p build/stimulus
 	python3 tools/stair.py --levels 17 --start-mv -400 --stop-mv 400 --period-ns 40 --out $@

@@ -1,0 +1,517 @@
+# Rastim VTC core layout
+
+# Device sizes in um, one group per leaf cell (W L for MOS, W L of the MIM for caps)
+set sizes {
+  fstage {
+    MCKP 1 0.13   MCKN 0.5 0.13
+    MPB 2 0.5     MPS 1 0.13
+    MSW 1 0.13    MSD 1 0.13
+    MIN 2 8       MFX 3 8
+    CL 4.8 4.8    CR 3 3        MRG 2 0.13
+    MI1P 1 0.5    MI1N 0.5 0.5  MI2P 1 0.13  MI2N 0.5 0.13
+  }
+  rstage {
+    MCKP 1 0.13   MCKN 0.5 0.13
+    MPB 2 0.5     MPS 1 0.13
+    MSW 1 0.13    MSD 1 0.13
+    MIN 2 8       MFX 3 8
+    CL 4.8 4.8    CR 3 3        MRG 2 0.13
+    MI1P 1 0.5    MI1N 0.5 0.5
+  }
+  xnor {
+    MAIP 1 0.13   MAIN 0.5 0.13  MBIP 1 0.13  MBIN 0.5 0.13
+    MN1 1 0.13    MN2 1 0.13     MN3 1 0.13   MN4 1 0.13
+    MP1 2 0.13    MP2 2 0.13     MP3 2 0.13   MP4 2 0.13
+    MO1P 1 0.13   MO1N 0.5 0.13  MO2P 2 0.13  MO2N 1 0.13
+  }
+  gate {
+    MGP1 1 0.13   MGP2 1 0.13    MGP3 1 0.13  MGP4 1 0.13
+    MGN1 1 0.13   MGN2 1 0.13    MGN3 1 0.13  MGN4 1 0.13
+    MIPP 2 0.13   MIPN 1 0.13    MINP 2 0.13  MINN 1 0.13
+    MX1 1 0.13    MX2 1 0.13     MX3 1 0.13   MX4 1 0.13
+    MX5 2 0.13    MX6 2 0.13     MX7 2 0.13   MX8 2 0.13
+    MEN1P 2 0.13  MEN1N 1 0.13   MEN2P 6 0.13 MEN2N 3 0.13
+    MB1 2 0.13    MB2 2 0.13     MB3 0.5 0.13 MB4 0.5 0.13
+    MD1P 1 0.5    MD1N 0.5 0.5   MD2P 1 0.5   MD2N 0.5 0.5
+    MD3P 1 0.13   MD3N 0.5 0.13  MD4P 2 0.13  MD4N 1 0.13
+  }
+  order {
+    MLQP1 2 0.13  MLQP2 2 0.13   MLQP3 0.5 0.13  MLQP4 0.5 0.13
+    MLBP1 2 0.13  MLBP2 2 0.13   MLBP3 0.5 0.13  MLBP4 0.5 0.13
+    MLQN1 2 0.13  MLQN2 2 0.13   MLQN3 0.5 0.13  MLQN4 0.5 0.13
+    MLBN1 2 0.13  MLBN2 2 0.13   MLBN3 0.5 0.13  MLBN4 0.5 0.13
+    MAP1 1 0.13   MAP2 1 0.13    MAP3 1 0.13     MAP4 1 0.13
+    MAN1 1 0.13   MAN2 1 0.13    MAN3 1 0.13     MAN4 1 0.13
+    MSLP 1 0.13   MSLN 0.5 0.13  MSLDP 1 0.13    MSLDN 0.5 0.13
+    MFDP1 2 0.13  MFDP2 2 0.13   MFDP3 0.5 0.13  MFDP4 0.5 0.13
+    MFDN1 2 0.13  MFDN2 2 0.13   MFDN3 0.5 0.13  MFDN4 0.5 0.13
+    MTRP1 1 0.13  MTRP2 1 0.13   MTRP3 1 0.13    MTRP4 1 0.13
+    MTRN1 1 0.13  MTRN2 1 0.13   MTRN3 1 0.13    MTRN4 1 0.13
+    MSRP 1 0.13   MSRN 0.5 0.13  MSRDP 1 0.13    MSRDN 0.5 0.13
+  }
+}
+
+set sizes [dict map {cell list} $sizes {
+  set table [dict create]
+  foreach {name w l} $list { dict set table $name [list $w $l] }
+  set table
+}]
+
+# Floorplan
+# Core P is placed left of the axis and core N is its mirror image on the right.
+# The input devices, fixed sources and loads of the four stages sit in shared arrays
+# across the axis: each MOS is split in two halves placed at equal distance on either
+# side (common centroid), and the loads of the F stages lie above those of the R stages.
+set left {xfp xrp xpp}
+set right {xfn xrn xpn}
+set matched_order {xfp xrn xfn xrp}
+set matched_rows {MIN input MFX fixed}
+set load_row {fstage 0 rstage 1}
+set logic_cells {xgate xorder}
+
+# Drawing rules used by the wiring
+set pitch 0.46
+set gap 0.4
+set tap_every 6
+set channel_margin 0.6
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set out [file join $root build layout]
+file mkdir $out
+random seed 1
+
+# Read netlists
+proc read_lines {path} {
+  set handle [open $path]
+  set text [read $handle]
+  close $handle
+  regsub -all {\n\+} $text " " text
+  return [split $text "\n"]
+}
+
+proc number {text} {
+  if {![regexp {^([0-9.eE+-]+)([fpnum]?)$} $text -> value unit]} { error "bad number $text" }
+  set scale [dict create f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 {} 1.0]
+  return [expr {$value * [dict get $scale $unit] * 1e6}]
+}
+
+set top_ports {}
+set instances {}
+foreach line [read_lines [file join $root spice rastim_vtc.spice]] {
+  set words [regexp -all -inline {\S+} $line]
+  if {[lindex $words 0] eq ".subckt"} { set top_ports [lrange $words 2 end] }
+  if {[string match -nocase x* [lindex $words 0]]} {
+    lappend instances [list [lindex $words 0] [lrange $words 1 end-1] [string map {rastim_ ""} [lindex $words end]]]
+  }
+}
+
+# Flatten: every device with its nets, size and kind
+set devices {}
+foreach instance $instances {
+  lassign $instance iname inets cell
+  set path [file join $root build spice rastim_$cell.spice]
+  set map [dict create VDD VDD VSS VSS]
+  foreach line [read_lines $path] {
+    set words [regexp -all -inline {\S+} $line]
+    if {[lindex $words 0] eq ".subckt"} {
+      foreach port [lrange $words 2 end] net $inets { dict set map $port $net }
+      continue
+    }
+    if {![string match X* [lindex $words 0]]} continue
+    set name [string range [lindex $words 0] 1 end]
+    if {![dict exists $sizes $cell $name]} { error "$cell.$name has no size in the layout table" }
+    set model [lsearch -inline -glob $words {sg13_lv_*}]
+    if {$model eq ""} { set model [lsearch -inline -glob $words cap_cmim] }
+    set count [expr {$model eq "cap_cmim" ? 2 : 4}]
+    set nets {}
+    foreach pin [lrange $words 1 $count] {
+      if {[dict exists $map $pin]} { lappend nets [dict get $map $pin] } else { lappend nets $iname/$pin }
+    }
+    lassign [dict get $sizes $cell $name] w l
+    foreach word $words {
+      if {[regexp {^(w|l)=(.*)$} $word -> key value] && abs([number $value] - [set $key]) > 1e-3} {
+        puts "warning: $iname.$name $key is [number $value] in the schematic and [set $key] in the layout table"
+      }
+    }
+    lappend devices [dict create inst $iname cell $cell name $name model $model nets $nets w $w l $l]
+  }
+}
+puts "layout: [llength $devices] devices in [llength $instances] instances"
+
+# Geometry helpers
+proc um {value} { return [format %.3f [expr {round($value / 0.005) * 0.005}]] }
+proc rect {layer x1 y1 x2 y2} {
+  box [um $x1]um [um $y1]um [um $x2]um [um $y2]um
+  paint $layer
+}
+proc via {kind x y {size 0.2}} {
+  set half [expr {$size / 2.0}]
+  box [um [expr {$x - $half}]]um [um [expr {$y - $half}]]um [um [expr {$x + $half}]]um [um [expr {$y + $half}]]um
+  units internal
+  sg13g2::${kind}_draw
+  units microns
+}
+
+# Generate each device size once, then place copies by their origin
+set generated [dict create]
+proc place {kind w l x y} {
+  global generated
+  set key "$kind $w $l"
+  box [um $x]um [um $y]um [um $x]um [um $y]um
+  if {![dict exists $generated $key]} {
+    set before [cellname list children rastim_vtc]
+    if {$kind eq "cap_cmim"} {
+      set parameters [dict merge [sg13g2::cap_cmim_defaults] [dict create w $w l $l]]
+    } else {
+      set parameters [dict merge [sg13g2::sg13_lv_${kind}_defaults] [dict create w $w l $l topc 1 botc 0 viagate 0]]
+    }
+    box 0 0 0 0
+    magic::gencell sg13g2::[expr {$kind eq "cap_cmim" ? "cap_cmim" : "sg13_lv_$kind"}] generated_[dict size $generated] {*}$parameters
+    set made [lindex [lmap child [cellname list children rastim_vtc] {expr {$child in $before ? [continue] : $child}}] 0]
+    select cell generated_[dict size $generated]
+    delete
+    dict set generated $key $made
+    box [um $x]um [um $y]um [um $x]um [um $y]um
+  }
+  getcell [dict get $generated $key] child 0 0
+}
+
+load rastim_vtc
+box 0 0 0 0
+
+# Assign rows
+set rows [dict create core_p {} core_n {} input {} fixed {} logic_p {} logic_n {}]
+set loads {}
+foreach device $devices {
+  set inst [dict get $device inst]
+  set name [dict get $device name]
+  set kind [expr {[string match *pmos [dict get $device model]] ? "p" : "n"}]
+  if {[dict get $device model] eq "cap_cmim"} {
+    lappend loads $device
+  } elseif {[dict exists $matched_rows $name]} {
+    dict lappend rows [dict get $matched_rows $name] $device
+  } elseif {$inst in $logic_cells} {
+    dict lappend rows logic_$kind $device
+  } else {
+    dict lappend rows core_$kind $device
+  }
+}
+
+# Terminals: x, y of the pin, the net, and which channel it joins (up: gate side, down: diffusion side)
+set pins {}
+set row_boxes {}
+proc mos_pins {device x y row} {
+  global pins
+  set w [dict get $device w]
+  set l [dict get $device l]
+  lassign [dict get $device nets] drain gate source bulk
+  set bottom [expr {$y - $w / 2.0 - 0.095 + 0.135}]
+  set top [expr {$y + $w / 2.0 + 0.525}]
+
+  # Lift the gate via 0.4 um above the poly contact, because on narrow devices the
+  # generator's own gate via sits too close to the drain and source vias.
+  rect m1 [expr {$x - 0.1}] [expr {$y + $w / 2.0 + 0.125}] [expr {$x + 0.1}] [expr {$top + 0.1}]
+  via via1 $x $top
+  lappend pins [list [expr {$x - $l / 2.0 - 0.19}] $bottom $drain $row down]
+  lappend pins [list [expr {$x + $l / 2.0 + 0.19}] $bottom $source $row down]
+  lappend pins [list $x $top $gate $row up]
+}
+
+proc tap {kind x y row} {
+  global pins
+  rect [expr {$kind eq "p" ? "nsc" : "psc"}] [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$y + 0.6}]
+  rect [expr {$kind eq "p" ? "nsd" : "psd"}] [expr {$x - 0.22}] [expr {$y - 0.07}] [expr {$x + 0.22}] [expr {$y + 0.67}]
+  rect m1 [expr {$x - 0.15}] [expr {$y - 0.05}] [expr {$x + 0.15}] [expr {$y + 0.65}]
+  via via1 $x [expr {$y + 0.1}]
+  lappend pins [list $x [expr {$y + 0.1}] [expr {$kind eq "p" ? "VDD" : "VSS"}] $row down]
+}
+
+# Pack devices outward from start (direction +1 or -1), with a tap after every few devices
+proc pack {devices start direction {every 6}} {
+  global gap
+  set placed {}
+  set edge $start
+  set count 0
+  foreach device $devices {
+    set half [expr {[dict get $device l] / 2.0 + 0.34}]
+    set x [expr {$edge + $direction * $half}]
+    lappend placed [list $device $x]
+    set edge [expr {$x + $direction * ($half + $gap)}]
+    incr count
+    if {$count % $every == 0 && $count < [llength $devices]} {
+      lappend placed [list tap [expr {$edge + $direction * 0.22}]]
+      set edge [expr {$edge + $direction * (0.44 + $gap)}]
+    }
+  }
+  lappend placed [list tap [expr {$edge + $direction * 0.22}]]
+  return $placed
+}
+
+proc half_device {device} {
+  dict set device w [expr {[dict get $device w] / 2.0}]
+  return $device
+}
+
+# Place rows in x; mirrored rows get a tap on the axis
+set axis_tap [list tap 0.0]
+set start [expr {0.22 + $gap}]
+set placements [dict create]
+foreach kind {p n} {
+  set members [dict create]
+  foreach device [dict get $rows core_$kind] { dict lappend members [dict get $device inst] $device }
+  set left_devices [concat {*}[lmap inst $left {expr {[dict exists $members $inst] ? [dict get $members $inst] : {}}}]]
+  set right_devices [concat {*}[lmap inst $right {expr {[dict exists $members $inst] ? [dict get $members $inst] : {}}}]]
+  dict set placements core_$kind [concat [list $axis_tap] [pack $left_devices -$start -1] [pack $right_devices $start 1]]
+}
+foreach row {input fixed} {
+  set members [dict create]
+  foreach device [dict get $rows $row] { dict set members [dict get $device inst] [half_device $device] }
+  set sequence [lmap inst $matched_order {dict get $members $inst}]
+  set dummy [dict replace [lindex $sequence 0] inst dummy name D$row nets {VSS VSS VSS VSS}]
+  lappend sequence $dummy
+  dict set placements $row [concat [list $axis_tap] [pack $sequence -$start -1 99] [pack $sequence $start 1 99]]
+}
+foreach kind {p n} {
+  set placed [pack [dict get $rows logic_$kind] 0.0 1]
+  set width [lindex $placed end 1]
+  dict set placements logic_$kind [lmap entry $placed {list [lindex $entry 0] [expr {[lindex $entry 1] - $width / 2.0}]}]
+}
+
+# Nets of each channel: gates above a row, diffusions and taps below
+proc entry_nets {entries side} {
+  set nets {}
+  foreach entry $entries {
+    lassign $entry device x
+    if {$device eq "tap"} { continue }
+    lassign [dict get $device nets] drain gate source
+    if {$side eq "up"} { lappend nets $gate } else { lappend nets $drain $source }
+  }
+  return $nets
+}
+set row_order {core_p core_n input fixed logic_p logic_n}
+set row_kind {core_p p core_n n input n fixed n logic_p p logic_n n}
+
+# Loads: column centres from the axis outward (CL, CR, dummy) and riser offsets within each column
+set mim_edge 0.6
+set column_gap 1.0
+lassign [dict get $sizes fstage CL] cl_w cl_l
+lassign [dict get $sizes fstage CR] cr_w cr_l
+set cl_half [expr {$cl_w / 2.0 + $mim_edge}]
+set cr_half [expr {$cr_w / 2.0 + $mim_edge}]
+set cl_x [expr {$column_gap / 2.0 + $cl_half}]
+set cr_x [expr {$cl_x + $cl_half + $column_gap + $cr_half}]
+set dummy_x [expr {$cr_x + 2.0 * $cr_half + $column_gap}]
+set load_pitch [expr {2.0 * max($cl_half, $cr_half) + 1.2}]
+set island_offset [expr {max($cl_half, $cr_half) + 2.0}]
+
+# y from the top down: islands, F loads, R loads, islands, then the rows
+set y_islands_f 0.0
+set y_load [list [expr {-$island_offset}] [expr {-$island_offset - $load_pitch}]]
+set y_islands_r [expr {[lindex $y_load 1] - $island_offset}]
+
+set risers [dict create]
+set drops {}
+proc add_riser {net x} {
+  global risers
+  if {![dict exists $risers $net] || $x ni [dict get $risers $net]} { dict lappend risers $net $x }
+}
+
+# Draw the loads
+set tm1 1.64
+foreach device $loads {
+  set inst [dict get $device inst]
+  set name [dict get $device name]
+  set row [dict get $load_row [dict get $device cell]]
+  set side [expr {$inst in $left ? -1 : 1}]
+  set y [lindex $y_load $row]
+  set up [expr {$row == 0 ? 1 : -1}]
+  set y_island [expr {$row == 0 ? $y_islands_f : $y_islands_r}]
+  lassign [dict get $device nets] plate bottom
+  set centre [expr {$side * ($name eq "CL" ? $cl_x : $cr_x)}]
+  place cap_cmim [dict get $device w] [dict get $device l] $centre $y
+
+  # bottom plate down to its riser
+  set offset [expr {$name eq "CL" ? -1.5 : ($row == 0 ? -0.8 : 0.8)}]
+  set bottom_x [expr {$centre + $side * $offset}]
+  via via4 $bottom_x $y
+  add_riser $bottom $bottom_x
+  lappend drops [list $bottom $bottom_x $y]
+
+  # top plate on TopMetal1 to the island of its net, above the F row or below the R row
+  set plate_x [expr {$side * ($cl_x + ($row == 0 ? 0.0 : 1.5))}]
+  rect m6 [expr {$centre - $tm1 / 2}] [expr {min($y, $y_island)}] [expr {$centre + $tm1 / 2}] [expr {max($y, $y_island)}]
+  rect m6 [expr {min($centre, $plate_x) - $tm1 / 2}] [expr {$y_island - $tm1 / 2}] [expr {max($centre, $plate_x) + $tm1 / 2}] [expr {$y_island + $tm1 / 2}]
+  if {$name eq "CL"} {
+    add_riser $plate $plate_x
+    lappend drops [list $plate $plate_x $y_island island $up]
+  }
+}
+
+# Dummy loads at both ends of each row, both plates on VSS
+foreach side {-1 1} {
+  set x [expr {$side * $dummy_x}]
+  add_riser VSS $x
+  foreach row {0 1} {
+    set y [lindex $y_load $row]
+    set up [expr {$row == 0 ? 1 : -1}]
+    set y_island [expr {$row == 0 ? $y_islands_f : $y_islands_r}]
+    place cap_cmim $cr_w $cr_l $x $y
+    via via4 $x $y
+    rect m6 [expr {$x - $tm1 / 2}] [expr {min($y, $y_island)}] [expr {$x + $tm1 / 2}] [expr {max($y, $y_island)}]
+    lappend drops [list VSS $x $y] [list VSS $x $y_island island $up]
+  }
+}
+
+# Islands: TopVia1 onto a Metal5 pad, Via4 beside it onto the riser
+foreach drop $drops {
+  lassign $drop net x y island up
+  if {$island ne "island"} { continue }
+  set foot [expr {$y - $up * 0.9}]
+  rect m5 [expr {$x - 0.5}] [expr {min($y + 0.5 * $up, $foot - 0.4 * $up)}] [expr {$x + 0.5}] [expr {max($y + 0.5 * $up, $foot - 0.4 * $up)}]
+  via via5 $x $y 1.0
+  via via4 $x $foot
+}
+set drops [lmap drop $drops {
+  lassign $drop net x y island up
+  expr {$island eq "island" ? [list $net $x [expr {$y - $up * 0.9}]] : [list $net $x $y]}
+}]
+
+# Rows and their channels
+set y [expr {$y_islands_r - 2.0}]
+set tracks {}
+foreach row $row_order {
+  set kind [dict get $row_kind $row]
+  set entries [dict get $placements $row]
+  set up_nets [lsort -unique [entry_nets $entries up]]
+  set down_nets [lsort -unique [concat [entry_nets $entries down] [expr {$kind eq "p" ? "VDD" : "VSS"}]]]
+
+  # gate channel
+  set y [expr {$y - $channel_margin}]
+  foreach net $up_nets {
+    lappend tracks [list $net $y $row up]
+    set y [expr {$y - $pitch}]
+  }
+  set y [expr {$y - $channel_margin}]
+  set tallest [tcl::mathfunc::max {*}[lmap entry $entries {expr {[lindex $entry 0] eq "tap" ? 0.6 : [dict get [lindex $entry 0] w]}}]]
+  set base [expr {$y - $tallest - 0.72}]
+
+  # devices and taps
+  set xmin 1e9
+  set xmax -1e9
+  foreach entry $entries {
+    lassign $entry device x
+    if {$device eq "tap"} {
+      tap $kind $x $base $row
+      set xmin [expr {min($xmin, $x - 0.22)}]
+      set xmax [expr {max($xmax, $x + 0.22)}]
+      continue
+    }
+    set w [dict get $device w]
+    set l [dict get $device l]
+    set centre [expr {$base + $w / 2.0 + 0.095}]
+    place [expr {$kind eq "p" ? "pmos" : "nmos"}] $w $l $x $centre
+    mos_pins $device $x $centre $row
+    set xmin [expr {min($xmin, $x - $l / 2.0 - 0.34)}]
+    set xmax [expr {max($xmax, $x + $l / 2.0 + 0.34)}]
+  }
+  if {$kind eq "p"} {
+    rect nwell [expr {$xmin - 0.31}] [expr {$base - 0.31}] [expr {$xmax + 0.31}] [expr {$base + $tallest + 0.31}]
+  }
+
+  # diffusion channel
+  set y [expr {$base - 0.31 - $channel_margin}]
+  foreach net $down_nets {
+    lappend tracks [list $net $y $row down]
+    set y [expr {$y - $pitch}]
+  }
+  set y [expr {$y - $channel_margin}]
+  dict set row_base $row $base
+  puts "layout: row $row with [llength $entries] devices and taps, [llength $up_nets] + [llength $down_nets] tracks"
+}
+set y_bottom $y
+
+# Stubs on Metal2 from every pin to its net's track in the channel
+set track_y [dict create]
+foreach track $tracks {
+  lassign $track net y row side
+  dict set track_y "$net $row $side" $y
+}
+set spans [dict create]
+foreach pin $pins {
+  lassign $pin x y net row side
+  set ty [dict get $track_y "$net $row $side"]
+  if {$side eq "up"} {
+    rect m2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.145}]
+  } else {
+    rect m2 [expr {$x - 0.1}] [expr {$ty - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+  }
+  via via2 $x $ty
+  dict lappend spans "$net $row $side" $x
+}
+
+# Risers on Metal4: fixed under the loads, elsewhere the free slot nearest the net's pins
+set net_tracks [dict create]
+foreach track $tracks {
+  lassign $track net y row side
+  dict lappend net_tracks $net $track
+}
+set used [concat {*}[dict values $risers]]
+foreach net [dict keys $net_tracks] {
+  if {[dict exists $risers $net] || [llength [dict get $net_tracks $net]] < 2} { continue }
+  set xs {}
+  foreach track [dict get $net_tracks $net] {
+    lassign $track - - row side
+    lappend xs {*}[dict get $spans "$net $row $side"]
+  }
+  set slot [expr {round(([tcl::mathop::+ {*}$xs] / [llength $xs]) / $pitch)}]
+  for {set step 0} {$step < 1000} {incr step} {
+    set candidate [expr {($slot + ($step % 2 ? ($step + 1) / 2 : -$step / 2)) * $pitch}]
+    set free 1
+    foreach x $used { if {abs($x - $candidate) < $pitch - 1e-6} { set free 0; break } }
+    if {$free} break
+  }
+  dict set risers $net [list $candidate]
+  lappend used $candidate
+}
+
+foreach net [dict keys $risers] {
+  set ys [lmap track [dict get $net_tracks $net] {lindex $track 1}]
+  foreach drop $drops { if {[lindex $drop 0] eq $net} { lappend ys [lindex $drop 2] } }
+  set low [tcl::mathfunc::min {*}$ys]
+  set high [tcl::mathfunc::max {*}$ys]
+  foreach x [dict get $risers $net] {
+    rect m4 [expr {$x - 0.1}] [expr {$low - 0.145}] [expr {$x + 0.1}] [expr {$high + 0.145}]
+    foreach track [dict get $net_tracks $net] {
+      lassign $track - ty row side
+      via via3 $x $ty
+      dict lappend spans "$net $row $side" $x
+    }
+  }
+}
+
+# Tracks on Metal3
+foreach track $tracks {
+  lassign $track net y row side
+  set xs [dict get $spans "$net $row $side"]
+  set low [expr {[tcl::mathfunc::min {*}$xs] - 0.245}]
+  set high [expr {max([tcl::mathfunc::max {*}$xs] + 0.245, $low + 0.8)}]
+  rect m3 $low [expr {$y - 0.1}] $high [expr {$y + 0.1}]
+}
+
+# Port labels on the first track of each port
+foreach port $top_ports {
+  set track [lsearch -inline -index 0 $tracks $port]
+  if {$track eq ""} { error "port $port has no track" }
+  lassign $track net y row side
+  set x [expr {[tcl::mathfunc::min {*}[dict get $spans "$net $row $side"]] - 0.1}]
+  box [um $x]um [um $y]um [um $x]um [um $y]um
+  label $port c metal3
+  port make
+}
+
+# Write the GDS
+select top cell
+puts "layout: [box width] x [box height] um, [llength $pins] pins, [llength $tracks] tracks, [dict size $risers] nets with risers"
+gds write [file join $out rastim_vtc.gds]
+puts "layout: wrote [file join $out rastim_vtc.gds]"
+quit -noprompt
