@@ -180,12 +180,12 @@ load rastim_vtc
 box 0 0 0 0
 
 # Assign rows
-set rows [dict create core_p {} core_n {} input {} fixed {} logic_p {} logic_n {}]
+set rows [dict create core_pmos {} core_nmos {} input {} fixed {} logic_pmos {} logic_nmos {}]
 set loads {}
 foreach device $devices {
   set inst [dict get $device inst]
   set name [dict get $device name]
-  set kind [expr {[string match *pmos [dict get $device model]] ? "p" : "n"}]
+  set kind [expr {[string match *pmos [dict get $device model]] ? "pmos" : "nmos"}]
   if {[dict get $device model] eq "cap_cmim"} {
     lappend loads $device
   } elseif {[dict exists $matched_rows $name]} {
@@ -195,35 +195,6 @@ foreach device $devices {
   } else {
     dict lappend rows core_$kind $device
   }
-}
-
-# Terminals: x, y of the pin, the net, and which channel it joins (up: gate side, down: diffusion side)
-set pins {}
-set row_boxes {}
-proc mos_pins {device x y row} {
-  global pins
-  set w [dict get $device w]
-  set l [dict get $device l]
-  lassign [dict get $device nets] drain gate source bulk
-  set bottom [expr {$y - $w / 2.0 - 0.095 + 0.135}]
-  set top [expr {$y + $w / 2.0 + 0.525}]
-
-  # Lift the gate via 0.4 um above the poly contact, because on narrow devices the
-  # generator's own gate via sits too close to the drain and source vias.
-  rect m1 [expr {$x - 0.1}] [expr {$y + $w / 2.0 + 0.125}] [expr {$x + 0.1}] [expr {$top + 0.1}]
-  via via1 $x $top
-  lappend pins [list [expr {$x - $l / 2.0 - 0.19}] $bottom $drain $row down]
-  lappend pins [list [expr {$x + $l / 2.0 + 0.19}] $bottom $source $row down]
-  lappend pins [list $x $top $gate $row up]
-}
-
-proc tap {kind x y row} {
-  global pins
-  rect [expr {$kind eq "p" ? "nsc" : "psc"}] [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$y + 0.6}]
-  rect [expr {$kind eq "p" ? "nsd" : "psd"}] [expr {$x - 0.22}] [expr {$y - 0.07}] [expr {$x + 0.22}] [expr {$y + 0.67}]
-  rect m1 [expr {$x - 0.15}] [expr {$y - 0.05}] [expr {$x + 0.15}] [expr {$y + 0.65}]
-  via via1 $x [expr {$y + 0.1}]
-  lappend pins [list $x [expr {$y + 0.1}] [expr {$kind eq "p" ? "VDD" : "VSS"}] $row down]
 }
 
 # Pack devices outward from start (direction +1 or -1), with a tap after every few devices
@@ -256,7 +227,7 @@ proc half_device {device} {
 set axis_tap [list tap 0.0]
 set start [expr {0.22 + $gap}]
 set placements [dict create]
-foreach kind {p n} {
+foreach kind {pmos nmos} {
   set members [dict create]
   foreach device [dict get $rows core_$kind] { dict lappend members [dict get $device inst] $device }
   set left_devices [concat {*}[lmap inst $left {expr {[dict exists $members $inst] ? [dict get $members $inst] : {}}}]]
@@ -267,33 +238,38 @@ foreach row {input fixed} {
   set members [dict create]
   foreach device [dict get $rows $row] { dict set members [dict get $device inst] [half_device $device] }
   set sequence [lmap inst $matched_order {dict get $members $inst}]
-  set dummy [dict replace [lindex $sequence 0] inst dummy name D$row nets {VSS VSS VSS VSS}]
-  lappend sequence $dummy
+  lappend sequence [dict replace [lindex $sequence 0] inst dummy name dummy nets {VSS VSS VSS VSS}]
   dict set placements $row [concat [list $axis_tap] [pack $sequence -$start -1 99] [pack $sequence $start 1 99]]
 }
-foreach kind {p n} {
+foreach kind {pmos nmos} {
   set placed [pack [dict get $rows logic_$kind] 0.0 1]
   set width [lindex $placed end 1]
   dict set placements logic_$kind [lmap entry $placed {list [lindex $entry 0] [expr {[lindex $entry 1] - $width / 2.0}]}]
 }
+set row_order {core_pmos core_nmos input fixed logic_pmos logic_nmos}
+set row_kind {core_pmos pmos core_nmos nmos input nmos fixed nmos logic_pmos pmos logic_nmos nmos}
 
-# Nets of each channel: gates above a row, diffusions and taps below
-proc entry_nets {entries side} {
-  set nets {}
-  foreach entry $entries {
+# Pins: x, net, row, side (up to the gate channel, down to the diffusion channel) and height above the row base
+set pins {}
+foreach row $row_order {
+  foreach entry [dict get $placements $row] {
     lassign $entry device x
-    if {$device eq "tap"} { continue }
+    if {$device eq "tap"} {
+      lappend pins [list $x [expr {[dict get $row_kind $row] eq "pmos" ? "VDD" : "VSS"}] $row down 0.1]
+      continue
+    }
     lassign [dict get $device nets] drain gate source
-    if {$side eq "up"} { lappend nets $gate } else { lappend nets $drain $source }
+    set l [dict get $device l]
+    lappend pins [list [expr {$x - $l / 2.0 - 0.19}] $drain $row down 0.135]
+    lappend pins [list [expr {$x + $l / 2.0 + 0.19}] $source $row down 0.135]
+    lappend pins [list $x $gate $row up [expr {[dict get $device w] + 0.62}]]
   }
-  return $nets
 }
-set row_order {core_p core_n input fixed logic_p logic_n}
-set row_kind {core_p p core_n n input n fixed n logic_p p logic_n n}
 
-# Loads: column centres from the axis outward (CL, CR, dummy) and riser offsets within each column
+# Loads: column centres from the axis outward (CL, CR, dummy)
 set mim_edge 0.6
 set column_gap 1.0
+set tm1 1.64
 lassign [dict get $sizes fstage CL] cl_w cl_l
 lassign [dict get $sizes fstage CR] cr_w cr_l
 set cl_half [expr {$cl_w / 2.0 + $mim_edge}]
@@ -303,166 +279,60 @@ set cr_x [expr {$cl_x + $cl_half + $column_gap + $cr_half}]
 set dummy_x [expr {$cr_x + 2.0 * $cr_half + $column_gap}]
 set load_pitch [expr {2.0 * max($cl_half, $cr_half) + 1.2}]
 set island_offset [expr {max($cl_half, $cr_half) + 2.0}]
-
-# y from the top down: islands, F loads, R loads, islands, then the rows
-set y_islands_f 0.0
+set y_islands [list 0.0 [expr {-2.0 * $island_offset - $load_pitch}]]
 set y_load [list [expr {-$island_offset}] [expr {-$island_offset - $load_pitch}]]
-set y_islands_r [expr {[lindex $y_load 1] - $island_offset}]
 
+# Risers under the loads: bottom plates straight down, top plates through an island above
+# the F row or below the R row
 set risers [dict create]
 set drops {}
 proc add_riser {net x} {
   global risers
   if {![dict exists $risers $net] || $x ni [dict get $risers $net]} { dict lappend risers $net $x }
 }
-
-# Draw the loads
-set tm1 1.64
+set load_places {}
 foreach device $loads {
-  set inst [dict get $device inst]
   set name [dict get $device name]
   set row [dict get $load_row [dict get $device cell]]
-  set side [expr {$inst in $left ? -1 : 1}]
-  set y [lindex $y_load $row]
-  set up [expr {$row == 0 ? 1 : -1}]
-  set y_island [expr {$row == 0 ? $y_islands_f : $y_islands_r}]
-  lassign [dict get $device nets] plate bottom
+  set side [expr {[dict get $device inst] in $left ? -1 : 1}]
   set centre [expr {$side * ($name eq "CL" ? $cl_x : $cr_x)}]
-  place cap_cmim [dict get $device w] [dict get $device l] $centre $y
-
-  # bottom plate down to its riser
-  set offset [expr {$name eq "CL" ? -1.5 : ($row == 0 ? -0.8 : 0.8)}]
-  set bottom_x [expr {$centre + $side * $offset}]
-  via via4 $bottom_x $y
-  add_riser $bottom $bottom_x
-  lappend drops [list $bottom $bottom_x $y]
-
-  # top plate on TopMetal1 to the island of its net, above the F row or below the R row
+  lassign [dict get $device nets] plate bottom
+  set bottom_x [expr {$centre + $side * ($name eq "CL" ? -1.5 : ($row == 0 ? -0.8 : 0.8))}]
   set plate_x [expr {$side * ($cl_x + ($row == 0 ? 0.0 : 1.5))}]
-  rect m6 [expr {$centre - $tm1 / 2}] [expr {min($y, $y_island)}] [expr {$centre + $tm1 / 2}] [expr {max($y, $y_island)}]
-  rect m6 [expr {min($centre, $plate_x) - $tm1 / 2}] [expr {$y_island - $tm1 / 2}] [expr {max($centre, $plate_x) + $tm1 / 2}] [expr {$y_island + $tm1 / 2}]
+  lappend load_places [list [dict get $device w] [dict get $device l] $centre $row $bottom_x $plate_x]
+  add_riser $bottom $bottom_x
+  lappend drops [list $bottom $bottom_x [lindex $y_load $row] plate]
   if {$name eq "CL"} {
     add_riser $plate $plate_x
-    lappend drops [list $plate $plate_x $y_island island $up]
+    lappend drops [list $plate $plate_x [lindex $y_islands $row] [expr {$row == 0 ? "above" : "below"}]]
   }
 }
-
-# Dummy loads at both ends of each row, both plates on VSS
 foreach side {-1 1} {
   set x [expr {$side * $dummy_x}]
   add_riser VSS $x
   foreach row {0 1} {
-    set y [lindex $y_load $row]
-    set up [expr {$row == 0 ? 1 : -1}]
-    set y_island [expr {$row == 0 ? $y_islands_f : $y_islands_r}]
-    place cap_cmim $cr_w $cr_l $x $y
-    via via4 $x $y
-    rect m6 [expr {$x - $tm1 / 2}] [expr {min($y, $y_island)}] [expr {$x + $tm1 / 2}] [expr {max($y, $y_island)}]
-    lappend drops [list VSS $x $y] [list VSS $x $y_island island $up]
+    lappend load_places [list $cr_w $cr_l $x $row $x $x]
+    lappend drops [list VSS $x [lindex $y_load $row] plate] [list VSS $x [lindex $y_islands $row] [expr {$row == 0 ? "above" : "below"}]]
   }
 }
 
-# Islands: TopVia1 onto a Metal5 pad, Via4 beside it onto the riser
-foreach drop $drops {
-  lassign $drop net x y island up
-  if {$island ne "island"} { continue }
-  set foot [expr {$y - $up * 0.9}]
-  rect m5 [expr {$x - 0.5}] [expr {min($y + 0.5 * $up, $foot - 0.4 * $up)}] [expr {$x + 0.5}] [expr {max($y + 0.5 * $up, $foot - 0.4 * $up)}]
-  via via5 $x $y 1.0
-  via via4 $x $foot
-}
-set drops [lmap drop $drops {
-  lassign $drop net x y island up
-  expr {$island eq "island" ? [list $net $x [expr {$y - $up * 0.9}]] : [list $net $x $y]}
-}]
-
-# Rows and their channels
-set y [expr {$y_islands_r - 2.0}]
-set tracks {}
-foreach row $row_order {
-  set kind [dict get $row_kind $row]
-  set entries [dict get $placements $row]
-  set up_nets [lsort -unique [entry_nets $entries up]]
-  set down_nets [lsort -unique [concat [entry_nets $entries down] [expr {$kind eq "p" ? "VDD" : "VSS"}]]]
-
-  # gate channel
-  set y [expr {$y - $channel_margin}]
-  foreach net $up_nets {
-    lappend tracks [list $net $y $row up]
-    set y [expr {$y - $pitch}]
-  }
-  set y [expr {$y - $channel_margin}]
-  set tallest [tcl::mathfunc::max {*}[lmap entry $entries {expr {[lindex $entry 0] eq "tap" ? 0.6 : [dict get [lindex $entry 0] w]}}]]
-  set base [expr {$y - $tallest - 0.72}]
-
-  # devices and taps
-  set xmin 1e9
-  set xmax -1e9
-  foreach entry $entries {
-    lassign $entry device x
-    if {$device eq "tap"} {
-      tap $kind $x $base $row
-      set xmin [expr {min($xmin, $x - 0.22)}]
-      set xmax [expr {max($xmax, $x + 0.22)}]
-      continue
-    }
-    set w [dict get $device w]
-    set l [dict get $device l]
-    set centre [expr {$base + $w / 2.0 + 0.095}]
-    place [expr {$kind eq "p" ? "pmos" : "nmos"}] $w $l $x $centre
-    mos_pins $device $x $centre $row
-    set xmin [expr {min($xmin, $x - $l / 2.0 - 0.34)}]
-    set xmax [expr {max($xmax, $x + $l / 2.0 + 0.34)}]
-  }
-  if {$kind eq "p"} {
-    rect nwell [expr {$xmin - 0.31}] [expr {$base - 0.31}] [expr {$xmax + 0.31}] [expr {$base + $tallest + 0.31}]
-  }
-
-  # diffusion channel
-  set y [expr {$base - 0.31 - $channel_margin}]
-  foreach net $down_nets {
-    lappend tracks [list $net $y $row down]
-    set y [expr {$y - $pitch}]
-  }
-  set y [expr {$y - $channel_margin}]
-  dict set row_base $row $base
-  puts "layout: row $row with [llength $entries] devices and taps, [llength $up_nets] + [llength $down_nets] tracks"
-}
-set y_bottom $y
-
-# Stubs on Metal2 from every pin to its net's track in the channel
-set track_y [dict create]
-foreach track $tracks {
-  lassign $track net y row side
-  dict set track_y "$net $row $side" $y
-}
-set spans [dict create]
+# Risers elsewhere: nets that reach more than one channel take the free slot nearest their pins
+set channels [dict create]
 foreach pin $pins {
-  lassign $pin x y net row side
-  set ty [dict get $track_y "$net $row $side"]
-  if {$side eq "up"} {
-    rect m2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.145}]
-  } else {
-    rect m2 [expr {$x - 0.1}] [expr {$ty - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-  }
-  via via2 $x $ty
-  dict lappend spans "$net $row $side" $x
+  lassign $pin x net row side
+  dict lappend channels "$row $side" $net
 }
-
-# Risers on Metal4: fixed under the loads, elsewhere the free slot nearest the net's pins
-set net_tracks [dict create]
-foreach track $tracks {
-  lassign $track net y row side
-  dict lappend net_tracks $net $track
+set pin_x [dict create]
+set reach [dict create]
+foreach pin $pins {
+  lassign $pin x net row side
+  dict lappend pin_x $net $x
+  dict set reach $net "$row $side" 1
 }
 set used [concat {*}[dict values $risers]]
-foreach net [dict keys $net_tracks] {
-  if {[dict exists $risers $net] || [llength [dict get $net_tracks $net]] < 2} { continue }
-  set xs {}
-  foreach track [dict get $net_tracks $net] {
-    lassign $track - - row side
-    lappend xs {*}[dict get $spans "$net $row $side"]
-  }
+foreach net [lsort [dict keys $reach]] {
+  if {[dict exists $risers $net] || [dict size [dict get $reach $net]] < 2} { continue }
+  set xs [dict get $pin_x $net]
   set slot [expr {round(([tcl::mathop::+ {*}$xs] / [llength $xs]) / $pitch)}]
   for {set step 0} {$step < 1000} {incr step} {
     set candidate [expr {($slot + ($step % 2 ? ($step + 1) / 2 : -$step / 2)) * $pitch}]
@@ -474,44 +344,174 @@ foreach net [dict keys $net_tracks] {
   lappend used $candidate
 }
 
-foreach net [dict keys $risers] {
-  set ys [lmap track [dict get $net_tracks $net] {lindex $track 1}]
-  foreach drop $drops { if {[lindex $drop 0] eq $net} { lappend ys [lindex $drop 2] } }
-  set low [tcl::mathfunc::min {*}$ys]
-  set high [tcl::mathfunc::max {*}$ys]
-  foreach x [dict get $risers $net] {
-    rect m4 [expr {$x - 0.1}] [expr {$low - 0.145}] [expr {$x + 0.1}] [expr {$high + 0.145}]
-    foreach track [dict get $net_tracks $net] {
-      lassign $track - ty row side
-      via via3 $x $ty
-      dict lappend spans "$net $row $side" $x
+# Tracks: each net's extent in a channel, packed by left edge so that nets that do not overlap share a track
+set extent [dict create]
+foreach pin $pins {
+  lassign $pin x net row side
+  set key "$row $side"
+  set xs [list $x]
+  if {[dict exists $risers $net]} { lappend xs {*}[dict get $risers $net] }
+  if {[dict exists $extent $key $net]} { lappend xs {*}[dict get $extent $key $net] }
+  dict set extent $key $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+}
+set track_index [dict create]
+set track_count [dict create]
+dict for {key nets} $extent {
+  set ends {}
+  set order [lsort -command {apply {{a b} {expr {[lindex $a 1 0] < [lindex $b 1 0] ? -1 : 1}}}} [lmap net [dict keys $nets] {list $net [dict get $nets $net]}]]
+  foreach item $order {
+    lassign $item net span
+    lassign $span low high
+    set low [expr {$low - 0.245}]
+    set high [expr {max($high + 0.245, $low + 0.8)}]
+    set index 0
+    while {$index < [llength $ends] && [lindex $ends $index] + 0.3 > $low} { incr index }
+    if {$index == [llength $ends]} { lappend ends $high } else { lset ends $index $high }
+    dict set track_index $key $net $index
+    dict set extent $key $net [list $low $high]
+  }
+  dict set track_count $key [llength $ends]
+}
+
+# Draw the loads
+foreach place $load_places {
+  lassign $place w l centre row bottom_x plate_x
+  set y [lindex $y_load $row]
+  set y_island [lindex $y_islands $row]
+  place cap_cmim $w $l $centre $y
+  via via4 $bottom_x $y
+  rect m6 [expr {$centre - $tm1 / 2}] [expr {min($y, $y_island)}] [expr {$centre + $tm1 / 2}] [expr {max($y, $y_island)}]
+  rect m6 [expr {min($centre, $plate_x) - $tm1 / 2}] [expr {$y_island - $tm1 / 2}] [expr {max($centre, $plate_x) + $tm1 / 2}] [expr {$y_island + $tm1 / 2}]
+}
+
+# Islands: TopVia1 onto a Metal5 pad, Via4 beside it onto the riser
+set drops [lmap drop $drops {
+  lassign $drop net x y where
+  if {$where eq "plate"} { list $net $x $y } else {
+    set up [expr {$where eq "above" ? 1 : -1}]
+    set foot [expr {$y - $up * 0.9}]
+    rect m5 [expr {$x - 0.5}] [expr {min($y + 0.5 * $up, $foot - 0.4 * $up)}] [expr {$x + 0.5}] [expr {max($y + 0.5 * $up, $foot - 0.4 * $up)}]
+    via via5 $x $y 1.0
+    via via4 $x $foot
+    list $net $x $foot
+  }
+}]
+
+# Rows and their channels, from the loads down
+set y [expr {[lindex $y_islands 1] - 2.0}]
+set track_y [dict create]
+foreach row $row_order {
+  set kind [dict get $row_kind $row]
+  set entries [dict get $placements $row]
+
+  # gate channel
+  set count [expr {[dict exists $track_count "$row up"] ? [dict get $track_count "$row up"] : 0}]
+  set top [expr {$y - $channel_margin}]
+  dict set channel_top $row $top
+  set y [expr {$top - $count * $pitch - $channel_margin}]
+  set tallest [tcl::mathfunc::max {*}[lmap entry $entries {expr {[lindex $entry 0] eq "tap" ? 0.6 : [dict get [lindex $entry 0] w]}}]]
+  set base [expr {$y - $tallest - 0.72}]
+  dict set row_base $row $base
+
+  # devices and taps
+  set xmin 1e9
+  set xmax -1e9
+  foreach entry $entries {
+    lassign $entry device x
+    if {$device eq "tap"} {
+      rect [expr {$kind eq "pmos" ? "nsc" : "psc"}] [expr {$x - 0.15}] $base [expr {$x + 0.15}] [expr {$base + 0.6}]
+      rect [expr {$kind eq "pmos" ? "nsd" : "psd"}] [expr {$x - 0.22}] [expr {$base - 0.07}] [expr {$x + 0.22}] [expr {$base + 0.67}]
+      rect m1 [expr {$x - 0.15}] [expr {$base - 0.05}] [expr {$x + 0.15}] [expr {$base + 0.65}]
+      via via1 $x [expr {$base + 0.1}]
+      set xmin [expr {min($xmin, $x - 0.22)}]
+      set xmax [expr {max($xmax, $x + 0.22)}]
+      continue
+    }
+    set w [dict get $device w]
+    set l [dict get $device l]
+    set centre [expr {$base + $w / 2.0 + 0.095}]
+    place $kind $w $l $x $centre
+
+    # Lift the gate via 0.4 um above the poly contact, because on narrow devices the
+    # generator's own gate via sits too close to the drain and source vias.
+    rect m1 [expr {$x - 0.1}] [expr {$centre + $w / 2.0 + 0.125}] [expr {$x + 0.1}] [expr {$centre + $w / 2.0 + 0.625}]
+    via via1 $x [expr {$centre + $w / 2.0 + 0.525}]
+    set xmin [expr {min($xmin, $x - $l / 2.0 - 0.34)}]
+    set xmax [expr {max($xmax, $x + $l / 2.0 + 0.34)}]
+  }
+  if {$kind eq "pmos"} {
+    rect nwell [expr {$xmin - 0.31}] [expr {$base - 0.31}] [expr {$xmax + 0.31}] [expr {$base + $tallest + 0.31}]
+  }
+
+  # diffusion channel
+  set count [expr {[dict exists $track_count "$row down"] ? [dict get $track_count "$row down"] : 0}]
+  set top [expr {$base - 0.31 - $channel_margin}]
+  set y [expr {$top - $count * $pitch - $channel_margin}]
+  foreach side {up down} {
+    set first [expr {$side eq "up" ? [dict get $channel_top $row] : $top}]
+    if {![dict exists $track_index "$row $side"]} { continue }
+    dict for {net index} [dict get $track_index "$row $side"] {
+      dict set track_y "$row $side" $net [expr {$first - $index * $pitch}]
     }
   }
+  puts "layout: row $row with [llength $entries] devices and taps on [dict get $track_count "$row up"] + [dict get $track_count "$row down"] tracks"
+}
+
+# Stubs on Metal2 from every pin to its net's track
+foreach pin $pins {
+  lassign $pin x net row side height
+  set y [expr {[dict get $row_base $row] + $height}]
+  set ty [dict get $track_y "$row $side" $net]
+  if {$side eq "up"} {
+    rect m2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.145}]
+  } else {
+    rect m2 [expr {$x - 0.1}] [expr {$ty - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+  }
+  via via2 $x $ty
 }
 
 # Tracks on Metal3
-foreach track $tracks {
-  lassign $track net y row side
-  set xs [dict get $spans "$net $row $side"]
-  set low [expr {[tcl::mathfunc::min {*}$xs] - 0.245}]
-  set high [expr {max([tcl::mathfunc::max {*}$xs] + 0.245, $low + 0.8)}]
-  rect m3 $low [expr {$y - 0.1}] $high [expr {$y + 0.1}]
+dict for {key nets} $extent {
+  dict for {net span} $nets {
+    lassign $span low high
+    set ty [dict get $track_y $key $net]
+    rect m3 $low [expr {$ty - 0.1}] $high [expr {$ty + 0.1}]
+  }
 }
 
-# Port labels on the first track of each port
+# Risers on Metal4, with a via onto every track of their net
+dict for {net xs} $risers {
+  set ys {}
+  set keys {}
+  dict for {key nets} $track_y {
+    if {[dict exists $nets $net]} {
+      lappend ys [dict get $nets $net]
+      lappend keys $key
+    }
+  }
+  foreach drop $drops { if {[lindex $drop 0] eq $net} { lappend ys [lindex $drop 2] } }
+  set low [tcl::mathfunc::min {*}$ys]
+  set high [tcl::mathfunc::max {*}$ys]
+  foreach x $xs {
+    rect m4 [expr {$x - 0.1}] [expr {$low - 0.145}] [expr {$x + 0.1}] [expr {$high + 0.145}]
+    foreach key $keys { via via3 $x [dict get $track_y $key $net] }
+  }
+}
+
+# Port labels on a track of each port
 foreach port $top_ports {
-  set track [lsearch -inline -index 0 $tracks $port]
-  if {$track eq ""} { error "port $port has no track" }
-  lassign $track net y row side
-  set x [expr {[tcl::mathfunc::min {*}[dict get $spans "$net $row $side"]] - 0.1}]
-  box [um $x]um [um $y]um [um $x]um [um $y]um
+  set key [lindex [lmap {key nets} $track_y {expr {[dict exists $nets $port] ? $key : [continue]}}] 0]
+  if {$key eq ""} { error "port $port has no track" }
+  lassign [dict get $extent $key $port] low high
+  set y [dict get $track_y $key $port]
+  box [um [expr {$low + 0.1}]]um [um $y]um [um [expr {$low + 0.1}]]um [um $y]um
   label $port c metal3
   port make
 }
 
 # Write the GDS
 select top cell
-puts "layout: [box width] x [box height] um, [llength $pins] pins, [llength $tracks] tracks, [dict size $risers] nets with risers"
+puts "layout: [box width] x [box height] um, [llength $pins] pins, [dict size $risers] nets with risers"
 gds write [file join $out rastim_vtc.gds]
 puts "layout: wrote [file join $out rastim_vtc.gds]"
 quit -noprompt
