@@ -277,13 +277,10 @@ set cr_half [expr {$cr_w / 2.0 + $mim_edge}]
 set cl_x [expr {$column_gap / 2.0 + $cl_half}]
 set cr_x [expr {$cl_x + $cl_half + $column_gap + $cr_half}]
 set dummy_x [expr {$cr_x + 2.0 * $cr_half + $column_gap}]
-set load_pitch [expr {2.0 * max($cl_half, $cr_half) + 1.2}]
-set island_offset [expr {max($cl_half, $cr_half) + 2.0}]
-set y_islands [list 0.0 [expr {-2.0 * $island_offset - $load_pitch}]]
-set y_load [list [expr {-$island_offset}] [expr {-$island_offset - $load_pitch}]]
+set load_half [expr {max($cl_half, $cr_half)}]
 
-# Risers under the loads: bottom plates straight down, top plates through an island above
-# the F row or below the R row
+# Risers under the loads: bottom plates straight down, top plates through an island on
+# TopMetal1 between the loads and the core rows
 set risers [dict create]
 set drops {}
 proc add_riser {net x} {
@@ -298,13 +295,13 @@ foreach device $loads {
   set centre [expr {$side * ($name eq "CL" ? $cl_x : $cr_x)}]
   lassign [dict get $device nets] plate bottom
   set bottom_x [expr {$centre + $side * ($name eq "CL" ? -1.5 : ($row == 0 ? -0.8 : 0.8))}]
-  set plate_x [expr {$side * ($cl_x + ($row == 0 ? 0.0 : 1.5))}]
+  set plate_x [expr {$side * ($row == 0 ? $cl_x : $cr_x + 1.5)}]
   lappend load_places [list [dict get $device w] [dict get $device l] $centre $row $bottom_x $plate_x]
   add_riser $bottom $bottom_x
-  lappend drops [list $bottom $bottom_x [lindex $y_load $row] plate]
+  lappend drops [list $bottom $bottom_x $row plate]
   if {$name eq "CL"} {
     add_riser $plate $plate_x
-    lappend drops [list $plate $plate_x [lindex $y_islands $row] [expr {$row == 0 ? "above" : "below"}]]
+    lappend drops [list $plate $plate_x $row island]
   }
 }
 foreach side {-1 1} {
@@ -312,7 +309,7 @@ foreach side {-1 1} {
   add_riser VSS $x
   foreach row {0 1} {
     lappend load_places [list $cr_w $cr_l $x $row $x $x]
-    lappend drops [list VSS $x [lindex $y_load $row] plate] [list VSS $x [lindex $y_islands $row] [expr {$row == 0 ? "above" : "below"}]]
+    lappend drops [list VSS $x $row plate] [list VSS $x $row island]
   }
 }
 
@@ -373,34 +370,18 @@ dict for {key nets} $extent {
   dict set track_count $key [llength $ends]
 }
 
-# Draw the loads
-foreach place $load_places {
-  lassign $place w l centre row bottom_x plate_x
-  set y [lindex $y_load $row]
-  set y_island [lindex $y_islands $row]
-  place cap_cmim $w $l $centre $y
-  via via4 $bottom_x $y
-  rect m6 [expr {$centre - $tm1 / 2}] [expr {min($y, $y_island)}] [expr {$centre + $tm1 / 2}] [expr {max($y, $y_island)}]
-  rect m6 [expr {min($centre, $plate_x) - $tm1 / 2}] [expr {$y_island - $tm1 / 2}] [expr {max($centre, $plate_x) + $tm1 / 2}] [expr {$y_island + $tm1 / 2}]
-}
-
-# Islands: TopVia1 onto a Metal5 pad, Via4 beside it onto the riser
-set drops [lmap drop $drops {
-  lassign $drop net x y where
-  if {$where eq "plate"} { list $net $x $y } else {
-    set up [expr {$where eq "above" ? 1 : -1}]
-    set foot [expr {$y - $up * 0.9}]
-    rect m5 [expr {$x - 0.5}] [expr {min($y + 0.5 * $up, $foot - 0.4 * $up)}] [expr {$x + 0.5}] [expr {max($y + 0.5 * $up, $foot - 0.4 * $up)}]
-    via via5 $x $y 1.0
-    via via4 $x $foot
-    list $net $x $foot
-  }
-}]
-
-# Rows and their channels, from the loads down
-set y [expr {[lindex $y_islands 1] - 2.0}]
+# Rows and their channels from the top down; the F loads sit above the core rows and the
+# R loads below them, each with its islands on the side of the core
+set y 0.0
 set track_y [dict create]
+set y_load {0 0}
+set y_islands {0 0}
 foreach row $row_order {
+  if {$row eq "core_pmos"} {
+    lset y_load 0 [expr {$y - $load_half}]
+    lset y_islands 0 [expr {$y - 2.0 * $load_half - 1.8}]
+    set y [expr {[lindex $y_islands 0] - 1.6}]
+  }
   set kind [dict get $row_kind $row]
   set entries [dict get $placements $row]
 
@@ -454,8 +435,38 @@ foreach row $row_order {
       dict set track_y "$row $side" $net [expr {$first - $index * $pitch}]
     }
   }
+  if {$row eq "core_nmos"} {
+    lset y_islands 1 [expr {$y - 0.4}]
+    lset y_load 1 [expr {[lindex $y_islands 1] - 1.8 - $load_half}]
+    set y [expr {[lindex $y_load 1] - $load_half - 1.0}]
+  }
   puts "layout: row $row with [llength $entries] devices and taps on [dict get $track_count "$row up"] + [dict get $track_count "$row down"] tracks"
 }
+
+# Draw the loads
+foreach place $load_places {
+  lassign $place w l centre row bottom_x plate_x
+  set y [lindex $y_load $row]
+  set y_island [lindex $y_islands $row]
+  place cap_cmim $w $l $centre $y
+  via via4 $bottom_x $y
+  rect m6 [expr {$centre - $tm1 / 2}] [expr {min($y, $y_island)}] [expr {$centre + $tm1 / 2}] [expr {max($y, $y_island)}]
+  rect m6 [expr {min($centre, $plate_x) - $tm1 / 2}] [expr {$y_island - $tm1 / 2}] [expr {max($centre, $plate_x) + $tm1 / 2}] [expr {$y_island + $tm1 / 2}]
+}
+
+# Islands: TopVia1 onto a Metal5 pad, Via4 beside it on the side away from the loads
+set drops [lmap drop $drops {
+  lassign $drop net x row where
+  if {$where eq "plate"} { list $net $x [lindex $y_load $row] } else {
+    set y [lindex $y_islands $row]
+    set away [expr {$row == 0 ? -1 : 1}]
+    set foot [expr {$y + $away * 0.9}]
+    rect m5 [expr {$x - 0.5}] [expr {min($y - 0.5 * $away, $foot + 0.4 * $away)}] [expr {$x + 0.5}] [expr {max($y - 0.5 * $away, $foot + 0.4 * $away)}]
+    via via5 $x $y 1.0
+    via via4 $x $foot
+    list $net $x $foot
+  }
+}]
 
 # Stubs on Metal2 from every pin to its net's track
 foreach pin $pins {
