@@ -58,15 +58,17 @@ set sizes [dict map {cell list} $sizes {
 }]
 
 # Floorplan
-# Core P is placed left of the axis and core N is its mirror image on the right.
-# The input devices, fixed sources and loads of the four stages sit in shared arrays
-# across the axis: each MOS is split in two halves placed at equal distance on either
-# side (common centroid), and the loads of the F stages lie above those of the R stages.
+# Core P is placed left of the axis and core N is its mirror image on the right. The
+# input devices, fixed sources and loads of the four stages sit in arrays across the
+# axis, all in one orientation with dummies at the ends. Each array has an F row and an
+# R row, and a core's F and R devices share a column, so a linear gradient moves both
+# edges of a pulse alike and drops out of the differential width.
 set left {xfp xrp xpp}
 set right {xfn xrn xpn}
-set matched_order {xfp xrn xfn xrp}
-set matched_rows {MIN input MFX fixed}
+set matched {MIN MFX}
+set matched_row {fstage matched_f rstage matched_r}
 set load_row {fstage 0 rstage 1}
+set mirrored_rows {core_pmos core_nmos matched_f matched_r}
 set logic_cells {xgate xorder}
 
 # Drawing rules used by the wiring
@@ -180,7 +182,7 @@ load rastim_vtc
 box 0 0 0 0
 
 # Assign rows
-set rows [dict create core_pmos {} core_nmos {} input {} fixed {} logic_pmos {} logic_nmos {}]
+set rows [dict create core_pmos {} core_nmos {} matched_f {} matched_r {} logic_pmos {} logic_nmos {}]
 set loads {}
 foreach device $devices {
   set inst [dict get $device inst]
@@ -188,8 +190,8 @@ foreach device $devices {
   set kind [expr {[string match *pmos [dict get $device model]] ? "pmos" : "nmos"}]
   if {[dict get $device model] eq "cap_cmim"} {
     lappend loads $device
-  } elseif {[dict exists $matched_rows $name]} {
-    dict lappend rows [dict get $matched_rows $name] $device
+  } elseif {$name in $matched} {
+    dict lappend rows [dict get $matched_row [dict get $device cell]] $device
   } elseif {$inst in $logic_cells} {
     dict lappend rows logic_$kind $device
   } else {
@@ -218,11 +220,6 @@ proc pack {devices start direction {every 6}} {
   return $placed
 }
 
-proc half_device {device} {
-  dict set device w [expr {[dict get $device w] / 2.0}]
-  return $device
-}
-
 # Place rows in x; mirrored rows get a tap on the axis
 set axis_tap [list tap 0.0]
 set start [expr {0.22 + $gap}]
@@ -234,20 +231,26 @@ foreach kind {pmos nmos} {
   set right_devices [concat {*}[lmap inst $right {expr {[dict exists $members $inst] ? [dict get $members $inst] : {}}}]]
   dict set placements core_$kind [concat [list $axis_tap] [pack $left_devices -$start -1] [pack $right_devices $start 1]]
 }
-foreach row {input fixed} {
-  set members [dict create]
-  foreach device [dict get $rows $row] { dict set members [dict get $device inst] [half_device $device] }
-  set sequence [lmap inst $matched_order {dict get $members $inst}]
-  lappend sequence [dict replace [lindex $sequence 0] inst dummy name dummy nets {VSS VSS VSS VSS}]
-  dict set placements $row [concat [list $axis_tap] [pack $sequence -$start -1 99] [pack $sequence $start 1 99]]
+foreach row {matched_f matched_r} {
+  foreach side {left right} direction {-1 1} {
+    set sequence {}
+    foreach name $matched {
+      foreach device [dict get $rows $row] {
+        if {[dict get $device inst] in [set $side] && [dict get $device name] eq $name} { lappend sequence $device }
+      }
+    }
+    lappend sequence [dict replace [lindex $sequence end] inst dummy name dummy nets {VSS VSS VSS VSS}]
+    dict lappend placements $row {*}[pack $sequence [expr {$direction * $start}] $direction 99]
+  }
+  dict set placements $row [concat [list $axis_tap] [dict get $placements $row]]
 }
 foreach kind {pmos nmos} {
   set placed [pack [dict get $rows logic_$kind] 0.0 1]
   set width [lindex $placed end 1]
   dict set placements logic_$kind [lmap entry $placed {list [lindex $entry 0] [expr {[lindex $entry 1] - $width / 2.0}]}]
 }
-set row_order {core_pmos core_nmos input fixed logic_pmos logic_nmos}
-set row_kind {core_pmos pmos core_nmos nmos input nmos fixed nmos logic_pmos pmos logic_nmos nmos}
+set row_order {core_pmos core_nmos matched_f matched_r logic_pmos logic_nmos}
+set row_kind {core_pmos pmos core_nmos nmos matched_f nmos matched_r nmos logic_pmos pmos logic_nmos nmos}
 
 # Pins: x, net, row, side (up to the gate channel, down to the diffusion channel) and height above the row base
 set pins {}
@@ -313,12 +316,24 @@ foreach side {-1 1} {
   }
 }
 
-# Risers elsewhere: nets that reach more than one channel take the free slot nearest their pins
-set channels [dict create]
-foreach pin $pins {
-  lassign $pin x net row side
-  dict lappend channels "$row $side" $net
+# Mirror image of every net of core P in core N
+set mirror [dict create]
+foreach first $devices {
+  set index [lsearch $left [dict get $first inst]]
+  if {$index < 0} { continue }
+  foreach second $devices {
+    if {[dict get $second inst] ne [lindex $right $index] || [dict get $second name] ne [dict get $first name]} { continue }
+    foreach one [dict get $first nets] other [dict get $second nets] {
+      if {$one ne $other} {
+        dict set mirror $one $other
+        dict set mirror $other $one
+      }
+    }
+  }
 }
+
+# Risers elsewhere: nets that reach more than one channel take the free slot nearest their
+# pins, and the mirror image of a core net takes the mirrored slot
 set pin_x [dict create]
 set reach [dict create]
 foreach pin $pins {
@@ -327,21 +342,32 @@ foreach pin $pins {
   dict set reach $net "$row $side" 1
 }
 set used [concat {*}[dict values $risers]]
+proc free {x} {
+  global used pitch
+  foreach other $used { if {abs($other - $x) < $pitch - 1e-6} { return 0 } }
+  return 1
+}
 foreach net [lsort [dict keys $reach]] {
   if {[dict exists $risers $net] || [dict size [dict get $reach $net]] < 2} { continue }
+  set partner [expr {[dict exists $mirror $net] ? [dict get $mirror $net] : ""}]
   set xs [dict get $pin_x $net]
   set slot [expr {round(([tcl::mathop::+ {*}$xs] / [llength $xs]) / $pitch)}]
   for {set step 0} {$step < 1000} {incr step} {
     set candidate [expr {($slot + ($step % 2 ? ($step + 1) / 2 : -$step / 2)) * $pitch}]
-    set free 1
-    foreach x $used { if {abs($x - $candidate) < $pitch - 1e-6} { set free 0; break } }
-    if {$free} break
+    if {![free $candidate]} { continue }
+    if {$partner ne "" && (abs($candidate) < $pitch / 2.0 || ![free [expr {-$candidate}]])} { continue }
+    break
   }
   dict set risers $net [list $candidate]
   lappend used $candidate
+  if {$partner ne "" && [dict exists $reach $partner]} {
+    dict set risers $partner [list [expr {-$candidate}]]
+    lappend used [expr {-$candidate}]
+  }
 }
 
-# Tracks: each net's extent in a channel, packed by left edge so that nets that do not overlap share a track
+# Tracks: each net's extent in a channel; nets that do not overlap share a track, and in the
+# mirrored rows a core net and its mirror image take the same track
 set extent [dict create]
 foreach pin $pins {
   lassign $pin x net row side
@@ -351,23 +377,51 @@ foreach pin $pins {
   if {[dict exists $extent $key $net]} { lappend xs {*}[dict get $extent $key $net] }
   dict set extent $key $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
 }
+proc by_low {nets one two} {
+  expr {[lindex [dict get $nets [lindex $one 0]] 0] < [lindex [dict get $nets [lindex $two 0]] 0] ? -1 : 1}
+}
+proc fits {occupied spans} {
+  foreach span $spans {
+    lassign $span low high
+    foreach other $occupied {
+      lassign $other other_low other_high
+      if {$low < $other_high + 0.3 && $other_low < $high + 0.3} { return 0 }
+    }
+  }
+  return 1
+}
 set track_index [dict create]
 set track_count [dict create]
 dict for {key nets} $extent {
-  set ends {}
-  set order [lsort -command {apply {{a b} {expr {[lindex $a 1 0] < [lindex $b 1 0] ? -1 : 1}}}} [lmap net [dict keys $nets] {list $net [dict get $nets $net]}]]
-  foreach item $order {
-    lassign $item net span
+  set row [lindex $key 0]
+  set nets [dict map {net span} $nets {
     lassign $span low high
     set low [expr {$low - 0.245}]
-    set high [expr {max($high + 0.245, $low + 0.8)}]
-    set index 0
-    while {$index < [llength $ends] && [lindex $ends $index] + 0.3 > $low} { incr index }
-    if {$index == [llength $ends]} { lappend ends $high } else { lset ends $index $high }
-    dict set track_index $key $net $index
-    dict set extent $key $net [list $low $high]
+    list $low [expr {max($high + 0.245, $low + 0.8)}]
+  }]
+  dict set extent $key $nets
+  set single {}
+  set pairs {}
+  dict for {net span} $nets {
+    set partner [expr {[dict exists $mirror $net] ? [dict get $mirror $net] : ""}]
+    if {$row in $mirrored_rows && $partner ne "" && [dict exists $nets $partner]
+        && [fits [list $span] [list [dict get $nets $partner]]]} {
+      if {[lindex $span 0] < [lindex [dict get $nets $partner] 0]} { lappend pairs [list $net $partner] }
+    } else {
+      lappend single [list $net]
+    }
   }
-  dict set track_count $key [llength $ends]
+  set groups [concat [lsort -command [list by_low $nets] $single] [lsort -command [list by_low $nets] $pairs]]
+  set occupied {}
+  foreach group $groups {
+    set spans [lmap net $group {dict get $nets $net}]
+    set index 0
+    while {$index < [llength $occupied] && ![fits [lindex $occupied $index] $spans]} { incr index }
+    if {$index == [llength $occupied]} { lappend occupied {} }
+    lset occupied $index [concat [lindex $occupied $index] $spans]
+    foreach net $group { dict set track_index $key $net $index }
+  }
+  dict set track_count $key [llength $occupied]
 }
 
 # Rows and their channels from the top down; the F loads sit above the core rows and the
