@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/spice/rastim_%.spice)
 STIMULI := lin100 lin25 cmshift chain zerocross power vtc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all schematics netlists stimuli logic cosim layout test test-measure test-logic signoff check staircase clean
+.PHONY: all schematics netlists stimuli logic cosim layout layout-png test test-measure test-logic signoff check staircase clean
 all: netlists logic cosim stimuli
 
 schematics: $(SCHEMATICS)
@@ -35,6 +35,10 @@ build/layout/rastim_vtc.gds: layout/rastim_vtc.tcl spice/rastim_vtc.spice $(VTC_
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/rastim_vtc.log 2>&1 || { tail -20 build/layout/rastim_vtc.log; exit 1; }
 	@grep '^layout:' build/layout/rastim_vtc.log
 	@test -s $@
+
+# picture of the drawn core for the documents
+layout-png: build/layout/rastim_vtc.gds
+	$(PYTHON_EXE) tools/layout_png.py $< doc/rastim_vtc.png
 
 # the estimated wire loads (Cw) are ideal capacitors, which LVS must not see
 build/lvs/rastim_vtc.spice: spice/rastim_vtc.spice $(VTC_LEAVES:%=build/spice/rastim_%.spice)
