@@ -68,8 +68,17 @@ set right {xfn xrn xpn}
 set matched {MIN MFX}
 set matched_row {fstage matched_f rstage matched_r}
 set load_row {fstage 0 rstage 1}
-set mirrored_rows {core_pmos core_nmos matched_f matched_r}
+set mirrored_rows {core_pmos core_nmos matched_f matched_r logic_pmos logic_nmos}
 set logic_cells {xgate xorder}
+
+# The gating and order cells are mirrored too: a device whose name begins with the first
+# prefix of a pair is placed left of the axis, its partner with the second prefix at the
+# mirrored place, and the devices without a partner in the middle
+set logic_pairs {
+  MGP MGN  MIP MIN
+  MLQP MLQN  MLBP MLBN  MAP MAN  MFDP MFDN  MTRP MTRN
+  MSLP MSLDP  MSLN MSLDN  MSRP MSRDP  MSRN MSRDN
+}
 
 # Drawing rules used by the wiring
 set pitch 0.46
@@ -244,10 +253,37 @@ foreach row {matched_f matched_r} {
   }
   dict set placements $row [concat [list $axis_tap] [dict get $placements $row]]
 }
+set logic_mirror {}
 foreach kind {pmos nmos} {
-  set placed [pack [dict get $rows logic_$kind] 0.0 1]
-  set width [lindex $placed end 1]
-  dict set placements logic_$kind [lmap entry $placed {list [lindex $entry 0] [expr {[lindex $entry 1] - $width / 2.0}]}]
+  set members [dict create]
+  foreach device [dict get $rows logic_$kind] { dict set members "[dict get $device inst] [dict get $device name]" $device }
+  set centre {}
+  set lefts {}
+  set rights {}
+  foreach device [dict get $rows logic_$kind] {
+    set name [dict get $device name]
+    set role centre
+    foreach {one other} $logic_pairs {
+      set partner "[dict get $device inst] $other[string range $name [string length $one] end]"
+      if {[string match $one* $name] && [dict exists $members $partner]} {
+        lappend lefts $device
+        lappend rights [dict get $members $partner]
+        lappend logic_mirror [list $device [dict get $members $partner]]
+        set role pair
+        break
+      }
+      if {[string match $other* $name] && [dict exists $members "[dict get $device inst] $one[string range $name [string length $other] end]"]} {
+        set role pair
+        break
+      }
+    }
+    if {$role eq "centre"} { lappend centre $device }
+  }
+  set placed [lrange [pack $centre 0.0 1 99] 0 end-1]
+  set width [expr {[lindex $placed end 1] + [dict get [lindex $placed end 0] l] / 2.0 + 0.34}]
+  set placed [lmap entry $placed {list [lindex $entry 0] [expr {[lindex $entry 1] - $width / 2.0}]}]
+  set edge [expr {$width / 2.0 + $gap}]
+  dict set placements logic_$kind [concat $placed [pack $lefts -$edge -1] [pack $rights $edge 1]]
 }
 set row_order {core_pmos core_nmos matched_f matched_r logic_pmos logic_nmos}
 set row_kind {core_pmos pmos core_nmos nmos matched_f nmos matched_r nmos logic_pmos pmos logic_nmos nmos}
@@ -263,6 +299,10 @@ foreach row $row_order {
     }
     lassign [dict get $device nets] drain gate source
     set l [dict get $device l]
+
+    # The devices are symmetric, so on the right of the axis the drain is taken on the
+    # right-hand diffusion and every pin lies at the mirror image of its partner's.
+    if {$row in $mirrored_rows && $x > 0} { lassign [list $source $drain] drain source }
     lappend pins [list [expr {$x - $l / 2.0 - 0.19}] $drain $row down 0.135]
     lappend pins [list [expr {$x + $l / 2.0 + 0.19}] $source $row down 0.135]
     lappend pins [list $x $gate $row up [expr {[dict get $device w] + 0.62}]]
@@ -332,8 +372,27 @@ foreach first $devices {
   }
 }
 
+foreach pair $logic_mirror {
+  foreach one [dict get [lindex $pair 0] nets] other [dict get [lindex $pair 1] nets] {
+    if {$one ne $other && ![dict exists $mirror $one] && ![dict exists $mirror $other]} {
+      dict set mirror $one $other
+      dict set mirror $other $one
+    }
+  }
+}
+
+# Nets that both cores share
+set sides [dict create]
+foreach device $devices {
+  set inst [dict get $device inst]
+  if {$inst ni $left && $inst ni $right} { continue }
+  foreach net [dict get $device nets] { dict set sides $net [expr {$inst in $left ? "left" : "right"}] 1 }
+}
+set shared [lmap net [dict keys $sides] {expr {[dict size [dict get $sides $net]] == 2 && ![dict exists $mirror $net] ? $net : [continue]}}]
+
 # Risers elsewhere: nets that reach more than one channel take the free slot nearest their
-# pins, and the mirror image of a core net takes the mirrored slot
+# pins. The mirror image of a core net takes the mirrored slot, and a net that both cores
+# share gets a riser on either side, so that each core sees the same coupling.
 set pin_x [dict create]
 set reach [dict create]
 foreach pin $pins {
@@ -357,6 +416,14 @@ foreach net [lsort [dict keys $reach]] {
     if {![free $candidate]} { continue }
     if {$partner ne "" && (abs($candidate) < $pitch / 2.0 || ![free [expr {-$candidate}]])} { continue }
     break
+  }
+  if {$net in $shared} {
+    while {abs($candidate) < $pitch / 2.0 || ![free $candidate] || ![free [expr {-$candidate}]]} {
+      set candidate [expr {$candidate + $pitch}]
+    }
+    dict set risers $net [list $candidate [expr {-$candidate}]]
+    lappend used $candidate [expr {-$candidate}]
+    continue
   }
   dict set risers $net [list $candidate]
   lappend used $candidate
