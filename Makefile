@@ -8,7 +8,7 @@ STIMULI := lin100 lin25 cmshift chain zerocross power vtc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all schematics netlists stimuli logic cosim layout layout-png test test-measure test-logic signoff check staircase clean
-all: netlists logic cosim stimuli
+all: netlists logic cosim stimuli layout
 
 schematics: $(SCHEMATICS)
 netlists: $(NETLISTS)

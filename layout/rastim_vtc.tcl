@@ -209,8 +209,9 @@ foreach device $devices {
 }
 
 # Pack devices outward from start (direction +1 or -1), with a tap after every few devices
-proc pack {devices start direction {every 6}} {
-  global gap
+proc pack {devices start direction {every 0}} {
+  global gap tap_every
+  if {$every == 0} { set every $tap_every }
   set placed {}
   set edge $start
   set count 0
