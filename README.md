@@ -23,7 +23,7 @@ The P pulse is Δ + Tr_P − Tf_P wide, the N pulse Δ + Tr_N − Tf_N, and the 
 ## Results
 
 Every figure below comes from a schematic simulation (xschem leaf cells with estimated wire loads and junction areas, SPICE above them).
-Nothing is drawn or extracted yet.
+The VTC core is drawn (see the section on the drawn core below), and the table still holds the schematic figures.
 The run is `signoff run signoff/rastim.toml` at the commit that carries this README, unless stated otherwise.
 
 | row | limit | tt | ss_cold | ff_hot | source |
@@ -70,6 +70,7 @@ Run the tests (measurement tests, logic test, then `signoff run` on each configu
 
 | folder | contents |
 |---|---|
+| `layout/` | the Magic script that draws the VTC core |
 | `xschem/` | leaf cells as xschem schematics, written from the device tables in `xschem/src/` by `tools/draw_schematic.py` |
 | `spice/` | the VTC (`rastim_vtc`) and the top level (`rastim`) |
 | `rtl/` | lap counters, captures and encoder in SystemVerilog, with its synthesis script |
@@ -84,3 +85,40 @@ The logic synthesises to 538 standard cells of the kit.
 At transistor level it cost about 20 s of CPU for every simulated nanosecond (a three-conversion run took 13 min 47 s), so a whole-chain staircase would take more than an hour at each corner.
 The `chain` and `zerocross` benches therefore run the same RTL through ngspice's `d_cosim` with Icarus Verilog, behind threshold bridges at half the supply and with the input pin loads of the cell netlist.
 The `power` bench keeps the standard-cell netlist at transistor level for its short run, so that the logic's power is counted.
+
+## Drawn VTC core
+
+The VTC core (`rastim_vtc`: both cores, their XNORs, the gating cell and the order flip-flops) is drawn by `layout/rastim_vtc.tcl`, a Magic script that places the kit's own device generators and wires them.
+`make layout` writes `build/layout/rastim_vtc.gds` and the netlist that LVS compares it with, `build/lvs/rastim_vtc.spice`, which holds the leaf netlists without their estimated wire loads.
+Every device size is in the table at the top of the script and the placement follows from it, so a new W, L or load size is a one-line edit for each leaf cell.
+The connections are read from the leaf netlists, and the script warns when a size in its table differs from the schematic.
+
+Core P lies left of a vertical axis and core N is its mirror image.
+The F-stage loads lie above the core rows and the R-stage loads below them, with a dummy load at each end of both rows.
+The input devices and fixed sources lie in two rows across the axis, one for the F stages and one for the R stages, with a dummy at each end.
+A core's F and R devices share a column, so a linear gradient moves both edges of its pulse alike and drops out of the differential width.
+The gating and order cells are mirrored about the same axis.
+Each net has a track on Metal3 in the channel above a row (gates) or below it (sources, drains and taps), and a riser on Metal4 joins its tracks.
+A core net and its mirror image take mirrored risers and the same track, and a net that both cores share has a riser on either side, so the starved nodes of the two cores carry the same wiring to within 0.01 fF.
+The picture is `doc/rastim_vtc.png` (`make layout-png`).
+
+| check | result | command |
+|---|---|---|
+| DRC, the kit's KLayout deck | no violation | `signoff run signoff/rastim_vtc.toml --only drc,lvs` |
+| LVS | 172 devices and 16 ports match | the same |
+| area | 56.8 µm × 85.8 µm, 4,874 µm² | the same |
+| wiring capacitance | 658 fF in all, 10.2 to 10.5 fF on each starved node, 5.9 fF on each F-stage range node | `signoff extract signoff/rastim_vtc.toml rastim_vtc` |
+| planted layout fault (the F-load island of core P drawn at core N's place) | caught by LVS | `signoff run signoff/rastim_vtc.toml --only faults` |
+
+`signoff/rastim.toml` lists `rastim_vtc` as a drawn cell, so every bench that instantiates it simulates the extraction in place of the schematic, and the decks need no change.
+The extracted `lin100` reads as follows (`signoff sim signoff/rastim.toml lin100 --corner CORNER`).
+
+| corner | linearity | sensitivity | narrowest pulse | end margin |
+|---|---|---|---|---|
+| tt | 1.09% | 4.49 ps/mV | 408 ps | 1271 ps |
+| ss_cold | 3.56% (unmet) | 3.56 ps/mV | 1254 ps | 209 ps (unmet) |
+| ff_hot | no value: the N pulse vanishes at +300 mV | | | |
+
+Each starved node carries about 10.4 fF of drawn wiring where its estimate was 2.3 fF, and each range node, which floats in narrow mode, carries 5.0 to 5.9 fF where its estimate was 1.1 fF.
+Every edge is therefore slower, and the sensitivity at tt rises from 2.63 to 4.49 ps/mV.
+The loads must be sized for the extracted wiring.
