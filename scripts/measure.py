@@ -209,9 +209,10 @@ def measure_levels(wave, clock, threshold, options):
             label = name.upper()
             if np.interp(start, wave.time, values) >= threshold:
                 raise MeasureError(f"{where}: {label} is already high at the CK rising edge")
-            rise = first_between(rises, start, stop)
+            # A pulse must start while CK is high; one that starts later belongs to the reset phase.
+            rise = first_between(rises, start, ck_fall)
             if rise is None:
-                raise MeasureError(f"{where}: {label} does not rise before {ns(stop)}")
+                raise MeasureError(f"{where}: {label} does not rise before CK falls at {ns(ck_fall)}")
             fall = first_between(falls, rise, stop)
             if fall is None:
                 raise MeasureError(f"{where}: {label} does not fall before {ns(stop)}")

@@ -360,6 +360,11 @@ def missing_rise(folder):
     return lin_args(path, THREE), "level 2 (CK rise at 21.0000 ns): PULSEN does not rise"
 
 
+def late_rise(folder):
+    path = staircase(folder / "late.dat", [GOOD[0], (6000, 7000, 1100, 2900), GOOD[2]])
+    return lin_args(path, THREE), "level 1 (CK rise at 11.0000 ns): PULSEP does not rise before CK falls"
+
+
 def missing_code(folder):
     path = chain_wave(folder / "nocode.dat", CHAIN_D, CODES_TAU_50)
     drop_column(path, "v(code3)")
@@ -373,7 +378,8 @@ def code_past_end(folder):
 
 @pytest.mark.parametrize(
     "build",
-    [missing_file, missing_column, text_row, too_few_periods, missing_fall, missing_rise, missing_code, code_past_end],
+    [missing_file, missing_column, text_row, too_few_periods, missing_fall, missing_rise, late_rise, missing_code,
+     code_past_end],
     ids=lambda build: build.__name__,
 )
 def test_broken_input_fails(tmp_path, build):
