@@ -314,8 +314,9 @@ foreach row $row_order {
 set mim_edge 0.6
 set column_gap 1.0
 set tm1 1.64
-lassign [dict get $sizes fstage CL] cl_w cl_l
-lassign [dict get $sizes fstage CR] cr_w cr_l
+set cl_w [tcl::mathfunc::max {*}[lmap device $loads {expr {[dict get $device name] eq "CL" ? [dict get $device w] : [continue]}}]]
+set cr_w [tcl::mathfunc::max {*}[lmap device $loads {expr {[dict get $device name] eq "CR" ? [dict get $device w] : [continue]}}]]
+set cr_l [tcl::mathfunc::max {*}[lmap device $loads {expr {[dict get $device name] eq "CR" ? [dict get $device l] : [continue]}}]]
 set cl_half [expr {$cl_w / 2.0 + $mim_edge}]
 set cr_half [expr {$cr_w / 2.0 + $mim_edge}]
 set cl_x [expr {$column_gap / 2.0 + $cl_half}]
@@ -339,7 +340,7 @@ foreach device $loads {
   set centre [expr {$side * ($name eq "CL" ? $cl_x : $cr_x)}]
   lassign [dict get $device nets] plate bottom
   set bottom_x [expr {$centre + $side * ($name eq "CL" ? -1.5 : ($row == 0 ? -0.8 : 0.8))}]
-  set plate_x [expr {$side * ($row == 0 ? $cl_x : $cr_x + 1.5)}]
+  set plate_x [expr {$side * ($row == 0 ? $cl_x : $cr_x + min(1.5, $cr_half - 0.6))}]
   lappend load_places [list [dict get $device w] [dict get $device l] $centre $row $bottom_x $plate_x]
   add_riser $bottom $bottom_x
   lappend drops [list $bottom $bottom_x $row plate]
