@@ -358,7 +358,7 @@ foreach side {-1 1} {
   }
 }
 
-# Mirror image of every net of core P in core N
+# Mirror image of every net of core P in core N, and of the paired gating and order devices
 set mirror [dict create]
 foreach first $devices {
   set index [lsearch $left [dict get $first inst]]
@@ -373,7 +373,6 @@ foreach first $devices {
     }
   }
 }
-
 foreach pair $logic_mirror {
   foreach one [dict get [lindex $pair 0] nets] other [dict get [lindex $pair 1] nets] {
     if {$one ne $other && ![dict exists $mirror $one] && ![dict exists $mirror $other]} {
@@ -429,7 +428,7 @@ foreach net [lsort [dict keys $reach]] {
   }
   dict set risers $net [list $candidate]
   lappend used $candidate
-  if {$partner ne "" && [dict exists $reach $partner]} {
+  if {$partner ne "" && [dict exists $reach $partner] && ![dict exists $risers $partner]} {
     dict set risers $partner [list [expr {-$candidate}]]
     lappend used [expr {-$candidate}]
   }
