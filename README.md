@@ -109,15 +109,19 @@ The picture is `doc/rastim_vtc.png` (`make layout-png`).
 | area | 56.8 µm × 85.8 µm, 4,874 µm² | the same |
 | wiring capacitance | 658 fF in all, 10.2 to 10.5 fF on each starved node, 5.9 fF on each F-stage range node | `signoff extract signoff/rastim_vtc.toml rastim_vtc` |
 | planted layout fault (the F-load island of core P drawn at core N's place) | caught by LVS | `signoff run signoff/rastim_vtc.toml --only faults` |
+| sensitivity of the drawn core between -300 and +300 mV (`vtc`, the row of `signoff/rastim_vtc.toml`) | 4.30 ps/mV at tt, 3.54 at ss_cold, no value at ff_hot (the P pulse at -300 mV starts only after CK falls) | `signoff sim signoff/rastim_vtc.toml vtc --corner tt,ss_cold,ff_hot` |
 
 `signoff/rastim.toml` lists `rastim_vtc` as a drawn cell, so every bench that instantiates it simulates the extraction in place of the schematic, and the decks need no change.
-The extracted `lin100` reads as follows (`signoff sim signoff/rastim.toml lin100 --corner CORNER`).
+The extracted `lin100` and `lin25` read as follows (`signoff sim signoff/rastim.toml lin100 --corner CORNER`, and the same for `lin25`).
 
-| corner | linearity | sensitivity | narrowest pulse | end margin |
-|---|---|---|---|---|
-| tt | 1.09% | 4.49 ps/mV | 408 ps | 1271 ps |
-| ss_cold | 3.56% (unmet) | 3.56 ps/mV | 1254 ps | 209 ps (unmet) |
-| ff_hot | no value: the N pulse vanishes at +300 mV | | | |
+| bench | corner | linearity | sensitivity | narrowest pulse | end margin |
+|---|---|---|---|---|---|
+| lin100 | tt | 1.09% | 4.49 ps/mV | 408 ps | 1271 ps |
+| lin100 | ss_cold | 3.56% (unmet) | 3.56 ps/mV | 1254 ps | 209 ps (unmet) |
+| lin100 | ff_hot | no value: the N pulse vanishes at +300 mV | | | |
+| lin25 | tt | 3.92% | 4.17 ps/mV | 751 ps | |
+| lin25 | ss_cold | 2.07% | 3.54 ps/mV | 1917 ps | |
+| lin25 | ff_hot | 2.70% | 4.29 ps/mV | 246 ps | |
 
 Each starved node carries about 10.4 fF of drawn wiring where its estimate was 2.3 fF, and each range node, which floats in narrow mode, carries 5.0 to 5.9 fF where its estimate was 1.1 fF.
 Every edge is therefore slower, and the sensitivity at tt rises from 2.63 to 4.49 ps/mV.
