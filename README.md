@@ -126,4 +126,5 @@ The extracted `lin100` and `lin25` read as follows (`signoff sim signoff/rastim.
 Each starved node carries about 10.4 fF of drawn wiring where its estimate was 2.3 fF, and each range node, which floats in narrow mode, carries 5.0 to 5.9 fF where its estimate was 1.1 fF.
 Every edge is therefore slower, and the sensitivity at tt rises from 2.63 to 4.49 ps/mV.
 The loads must be sized for the extracted wiring.
-At ss_cold the couplings between signal nets bend the transfer as well: with every such coupling of the extraction taken to ground instead, the same `lin100` deck reads 1.55% there.
+At ss_cold the couplings between signal nets also bend the transfer.
+With every such coupling of the extraction taken to ground instead, the same `lin100` deck reads 1.55% there.
