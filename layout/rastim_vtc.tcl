@@ -59,17 +59,25 @@ set sizes [dict map {cell list} $sizes {
 
 # Floorplan
 # Core P is placed left of the axis and core N is its mirror image on the right. The
-# input devices, fixed sources and loads of the four stages sit in arrays across the
-# axis, all in one orientation with dummies at the ends. Each array has an F row and an
+# input devices and fixed sources of the four stages sit in arrays across the axis, all
+# in one orientation with dummies at the ends. Each array has an F row and an
 # R row, and a core's F and R devices share a column, so a linear gradient moves both
 # edges of a pulse alike and drops out of the differential width.
 set left {xfp xrp xpp}
 set right {xfn xrn xpn}
 set matched {MIN MFX}
 set matched_row {fstage matched_f rstage matched_r}
-set load_row {fstage 0 rstage 1}
-set mirrored_rows {core_pmos core_nmos matched_f matched_r logic_pmos logic_nmos}
+set mirrored_rows {island_f core_pmos core_nmos matched_f matched_r logic_pmos logic_nmos island_r}
 set logic_cells {xgate xorder}
+
+# Each starved node X and its range node XR stay inside an island at the top (F stages) or
+# the bottom (R stages) of the block: the devices on X, in this order from the axis, then
+# the X and XR via stacks and the loads. X and XR run on Metal1 below the devices, and no
+# track of another net passes over them.
+set island {MPS MI1P MI1N MSW MRG}
+set island_row {fstage island_f rstage island_r}
+set island_gap 0.9
+set island_corridor 1.2
 
 # The gating and order cells are mirrored too: a device whose name begins with the first
 # prefix of a pair is placed left of the axis, its partner with the second prefix at the
@@ -165,16 +173,16 @@ proc via {kind x y {size 0.2}} {
 
 # Generate each device size once, then place copies by their origin
 set generated [dict create]
-proc place {kind w l x y} {
+proc place {kind w l x y {gate top}} {
   global generated
-  set key "$kind $w $l"
+  set key "$kind $w $l $gate"
   box [um $x]um [um $y]um [um $x]um [um $y]um
   if {![dict exists $generated $key]} {
     set before [cellname list children rastim_vtc]
     if {$kind eq "cap_cmim"} {
       set parameters [dict merge [sg13g2::cap_cmim_defaults] [dict create w $w l $l]]
     } else {
-      set parameters [dict merge [sg13g2::sg13_lv_${kind}_defaults] [dict create w $w l $l topc 1 botc 0 viagate 0]]
+      set parameters [dict merge [sg13g2::sg13_lv_${kind}_defaults] [dict create w $w l $l topc [expr {$gate eq "top"}] botc [expr {$gate eq "bottom"}] viagate 0]]
     }
     box 0 0 0 0
     magic::gencell sg13g2::[expr {$kind eq "cap_cmim" ? "cap_cmim" : "sg13_lv_$kind"}] generated_[dict size $generated] {*}$parameters
@@ -191,7 +199,7 @@ load rastim_vtc
 box 0 0 0 0
 
 # Assign rows
-set rows [dict create core_pmos {} core_nmos {} matched_f {} matched_r {} logic_pmos {} logic_nmos {}]
+set rows [dict create island_f {} island_r {} core_pmos {} core_nmos {} matched_f {} matched_r {} logic_pmos {} logic_nmos {}]
 set loads {}
 foreach device $devices {
   set inst [dict get $device inst]
@@ -201,6 +209,8 @@ foreach device $devices {
     lappend loads $device
   } elseif {$name in $matched} {
     dict lappend rows [dict get $matched_row [dict get $device cell]] $device
+  } elseif {$name in $island && [dict exists $island_row [dict get $device cell]]} {
+    dict lappend rows [dict get $island_row [dict get $device cell]] $device
   } elseif {$inst in $logic_cells} {
     dict lappend rows logic_$kind $device
   } else {
@@ -286,16 +296,41 @@ foreach kind {pmos nmos} {
   set edge [expr {$width / 2.0 + $gap}]
   dict set placements logic_$kind [concat $placed [pack $lefts -$edge -1] [pack $rights $edge 1]]
 }
-set row_order {core_pmos core_nmos matched_f matched_r logic_pmos logic_nmos}
-set row_kind {core_pmos pmos core_nmos nmos matched_f nmos matched_r nmos logic_pmos pmos logic_nmos nmos}
+
+# Place the islands outward from an n-tap on the axis, with room for risers beside it
+set island_edge [dict create]
+foreach row {island_f island_r} {
+  set entries [list [list ntap 0.0]]
+  foreach side {-1 1} members [list $left $right] {
+    set edge [expr {0.22 + $island_corridor}]
+    foreach name $island {
+      set device [lsearch -inline -nocase [lmap device [dict get $rows $row] {
+        expr {[dict get $device inst] in $members && [dict get $device name] eq $name ? $device : [continue]}
+      }] *]
+      if {$name eq "MI1N"} { set edge [expr {$edge + $island_gap}] }
+      set half [expr {[dict get $device l] / 2.0 + 0.34}]
+      lappend entries [list $device [expr {$side * ($edge + $half)}]]
+      set edge [expr {$edge + 2.0 * $half + $gap}]
+    }
+    lappend entries [list ptap [expr {$side * ($edge + 0.22)}]]
+    dict set island_edge $row [expr {$edge + 0.44}]
+  }
+  dict set placements $row $entries
+}
+set row_order {island_f core_pmos core_nmos matched_f matched_r logic_pmos logic_nmos island_r}
+set row_kind {island_f island core_pmos pmos core_nmos nmos matched_f nmos matched_r nmos logic_pmos pmos logic_nmos nmos island_r island}
+
+# Nets that stay inside an island
+proc local {net} { return [regexp {/XR?$} $net] }
 
 # Pins: x, net, row, side (up to the gate channel, down to the diffusion channel) and height above the row base
 set pins {}
 foreach row $row_order {
   foreach entry [dict get $placements $row] {
     lassign $entry device x
-    if {$device eq "tap"} {
-      lappend pins [list $x [expr {[dict get $row_kind $row] eq "pmos" ? "VDD" : "VSS"}] $row down 0.1]
+    if {$device in {tap ntap ptap}} {
+      set net [expr {$device eq "ntap" || ($device eq "tap" && [dict get $row_kind $row] eq "pmos") ? "VDD" : "VSS"}]
+      lappend pins [list $x $net $row down 0.1]
       continue
     }
     lassign [dict get $device nets] drain gate source
@@ -304,59 +339,48 @@ foreach row $row_order {
     # The devices are symmetric, so on the right of the axis the drain is taken on the
     # right-hand diffusion and every pin lies at the mirror image of its partner's.
     if {$row in $mirrored_rows && $x > 0} { lassign [list $source $drain] drain source }
-    lappend pins [list [expr {$x - $l / 2.0 - 0.19}] $drain $row down 0.135]
-    lappend pins [list [expr {$x + $l / 2.0 + 0.19}] $source $row down 0.135]
-    lappend pins [list $x $gate $row up [expr {[dict get $device w] + 0.62}]]
+    foreach pin [list \
+        [list [expr {$x - $l / 2.0 - 0.19}] $drain $row down 0.135] \
+        [list [expr {$x + $l / 2.0 + 0.19}] $source $row down 0.135] \
+        [list $x $gate $row up [expr {[dict get $device w] + 0.62}]]] {
+      if {![local [lindex $pin 1]]} { lappend pins $pin }
+    }
   }
 }
 
-# Loads: column centres from the axis outward (CL, CR, dummy)
+# Loads beside each island, from the axis outward: X stack, CR over the XR stack, CL.
+# The X line runs 0.75 um below the row base, the XR line 0.5 um below it, and the loads
+# are centred 0.9 um above the X line.
+set x_drop 0.75
+set xr_drop 0.5
+set load_rise 0.9
 set mim_edge 0.6
 set column_gap 1.0
 set tm1 1.64
 set cl_w [tcl::mathfunc::max {*}[lmap device $loads {expr {[dict get $device name] eq "CL" ? [dict get $device w] : [continue]}}]]
 set cr_w [tcl::mathfunc::max {*}[lmap device $loads {expr {[dict get $device name] eq "CR" ? [dict get $device w] : [continue]}}]]
-set cr_l [tcl::mathfunc::max {*}[lmap device $loads {expr {[dict get $device name] eq "CR" ? [dict get $device l] : [continue]}}]]
 set cl_half [expr {$cl_w / 2.0 + $mim_edge}]
 set cr_half [expr {$cr_w / 2.0 + $mim_edge}]
-set cl_x [expr {$column_gap / 2.0 + $cl_half}]
-set cr_x [expr {$cl_x + $cl_half + $column_gap + $cr_half}]
-set dummy_x [expr {$cr_x + 2.0 * $cr_half + $column_gap}]
 set load_half [expr {max($cl_half, $cr_half)}]
+set island_loads [dict create]
+dict for {row edge} $island_edge {
+  set stack_x [expr {$edge + 1.1}]
+  set cr_x [expr {$stack_x + 1.1 + $cr_half}]
+  set cl_x [expr {$cr_x + $cr_half + $column_gap + $cl_half}]
+  dict set island_loads $row [dict create stack $stack_x range [expr {$cr_x - $cr_half + 0.5}] \
+    CR $cr_x CL $cl_x ground [expr {$cl_x - $cl_half + 0.5}]]
+}
 
-# Risers under the loads: bottom plates straight down, top plates through an island on
-# TopMetal1 between the loads and the core rows
+# Take each CL bottom plate down to the VSS track of its island
+dict for {row places} $island_loads {
+  foreach side {-1 1} {
+    lappend pins [list [expr {$side * [dict get $places ground]}] VSS $row down [expr {-$x_drop - $xr_drop}]]
+  }
+}
+
+# Risers of island nets stay clear of the stacks and loads
+set island_limit [expr {[tcl::mathfunc::min {*}[dict values $island_edge]] - 0.35}]
 set risers [dict create]
-set drops {}
-proc add_riser {net x} {
-  global risers
-  if {![dict exists $risers $net] || $x ni [dict get $risers $net]} { dict lappend risers $net $x }
-}
-set load_places {}
-foreach device $loads {
-  set name [dict get $device name]
-  set row [dict get $load_row [dict get $device cell]]
-  set side [expr {[dict get $device inst] in $left ? -1 : 1}]
-  set centre [expr {$side * ($name eq "CL" ? $cl_x : $cr_x)}]
-  lassign [dict get $device nets] plate bottom
-  set bottom_x [expr {$centre + $side * ($name eq "CL" ? -1.5 : ($row == 0 ? -0.8 : 0.8))}]
-  set plate_x [expr {$side * ($row == 0 ? $cl_x : $cr_x + min(1.5, $cr_half - 0.6))}]
-  lappend load_places [list [dict get $device w] [dict get $device l] $centre $row $bottom_x $plate_x]
-  add_riser $bottom $bottom_x
-  lappend drops [list $bottom $bottom_x $row plate]
-  if {$name eq "CL"} {
-    add_riser $plate $plate_x
-    lappend drops [list $plate $plate_x $row island]
-  }
-}
-foreach side {-1 1} {
-  set x [expr {$side * $dummy_x}]
-  add_riser VSS $x
-  foreach row {0 1} {
-    lappend load_places [list $cr_w $cr_l $x $row $x $x]
-    lappend drops [list VSS $x $row plate] [list VSS $x $row island]
-  }
-}
 
 # Mirror image of every net of core P in core N, and of the paired gating and order devices
 set mirror [dict create]
@@ -401,27 +425,33 @@ foreach pin $pins {
   dict lappend pin_x $net $x
   dict set reach $net "$row $side" 1
 }
-set used [concat {*}[dict values $risers]]
+set used {}
 proc free {x} {
   global used pitch
   foreach other $used { if {abs($other - $x) < $pitch - 1e-6} { return 0 } }
   return 1
 }
-foreach net [lsort [dict keys $reach]] {
+set island_nets [lsort -unique [lmap pin $pins {expr {[lindex $pin 2] in {island_f island_r} ? [lindex $pin 1] : [continue]}}]]
+set others [lmap net [lsort [dict keys $reach]] {expr {$net in $island_nets ? [continue] : $net}}]
+foreach net [concat $island_nets $others] {
   if {[dict exists $risers $net] || [dict size [dict get $reach $net]] < 2} { continue }
   set partner [expr {[dict exists $mirror $net] ? [dict get $mirror $net] : ""}]
+  set limit [expr {$net in $island_nets ? $island_limit : 1e9}]
   set xs [dict get $pin_x $net]
   set slot [expr {round(([tcl::mathop::+ {*}$xs] / [llength $xs]) / $pitch)}]
   for {set step 0} {$step < 1000} {incr step} {
     set candidate [expr {($slot + ($step % 2 ? ($step + 1) / 2 : -$step / 2)) * $pitch}]
-    if {![free $candidate]} { continue }
+    if {abs($candidate) > $limit || ![free $candidate]} { continue }
     if {$partner ne "" && (abs($candidate) < $pitch / 2.0 || ![free [expr {-$candidate}]])} { continue }
     break
   }
+  if {$step == 1000} { error "no riser slot for $net" }
   if {$net in $shared} {
-    while {abs($candidate) < $pitch / 2.0 || ![free $candidate] || ![free [expr {-$candidate}]]} {
+    set candidate $pitch
+    while {![free $candidate] || ![free [expr {-$candidate}]]} {
       set candidate [expr {$candidate + $pitch}]
     }
+    if {$candidate > $limit} { error "no riser slot for $net" }
     dict set risers $net [list $candidate [expr {-$candidate}]]
     lappend used $candidate [expr {-$candidate}]
     continue
@@ -492,38 +522,37 @@ dict for {key nets} $extent {
   dict set track_count $key [llength $occupied]
 }
 
-# Rows and their channels from the top down; the F loads sit above the core rows and the
-# R loads below them, each with its islands on the side of the core
+# Rows and their channels from the top down, with the islands at both ends
 set y 0.0
 set track_y [dict create]
-set y_load {0 0}
-set y_islands {0 0}
 foreach row $row_order {
-  if {$row eq "core_pmos"} {
-    lset y_load 0 [expr {$y - $load_half}]
-    lset y_islands 0 [expr {$y - 2.0 * $load_half - 1.8}]
-    set y [expr {[lindex $y_islands 0] - 1.6}]
-  }
   set kind [dict get $row_kind $row]
   set entries [dict get $placements $row]
+  set start $y
 
   # gate channel
   set count [expr {[dict exists $track_count "$row up"] ? [dict get $track_count "$row up"] : 0}]
   set top [expr {$y - $channel_margin}]
   dict set channel_top $row $top
   set y [expr {$top - $count * $pitch - $channel_margin}]
-  set tallest [tcl::mathfunc::max {*}[lmap entry $entries {expr {[lindex $entry 0] eq "tap" ? 0.6 : [dict get [lindex $entry 0] w]}}]]
+  set tallest [tcl::mathfunc::max {*}[lmap entry $entries {expr {[lindex $entry 0] in {tap ntap ptap} ? 0.6 : [dict get [lindex $entry 0] w]}}]]
   set base [expr {$y - $tallest - 0.72}]
+  if {$kind eq "island"} {
+    set base [expr {min($base, $start - 0.8 - $load_half + $x_drop - $load_rise)}]
+  }
   dict set row_base $row $base
 
   # devices and taps
   set xmin 1e9
   set xmax -1e9
+  set nwell_edge 0.22
+  set nwell_top 0.6
   foreach entry $entries {
     lassign $entry device x
-    if {$device eq "tap"} {
-      rect [expr {$kind eq "pmos" ? "nsc" : "psc"}] [expr {$x - 0.15}] $base [expr {$x + 0.15}] [expr {$base + 0.6}]
-      rect [expr {$kind eq "pmos" ? "nsd" : "psd"}] [expr {$x - 0.22}] [expr {$base - 0.07}] [expr {$x + 0.22}] [expr {$base + 0.67}]
+    if {$device in {tap ntap ptap}} {
+      set n [expr {$device eq "ntap" || ($device eq "tap" && $kind eq "pmos")}]
+      rect [expr {$n ? "nsc" : "psc"}] [expr {$x - 0.15}] $base [expr {$x + 0.15}] [expr {$base + 0.6}]
+      rect [expr {$n ? "nsd" : "psd"}] [expr {$x - 0.22}] [expr {$base - 0.07}] [expr {$x + 0.22}] [expr {$base + 0.67}]
       rect m1 [expr {$x - 0.15}] [expr {$base - 0.05}] [expr {$x + 0.15}] [expr {$base + 0.65}]
       via via1 $x [expr {$base + 0.1}]
       set xmin [expr {min($xmin, $x - 0.22)}]
@@ -532,24 +561,43 @@ foreach row $row_order {
     }
     set w [dict get $device w]
     set l [dict get $device l]
+    set model [expr {[string match *pmos [dict get $device model]] ? "pmos" : "nmos"}]
+    set xmin [expr {min($xmin, $x - $l / 2.0 - 0.34)}]
+    set xmax [expr {max($xmax, $x + $l / 2.0 + 0.34)}]
+    if {$kind eq "island" && $model eq "pmos"} {
+      set nwell_edge [expr {max($nwell_edge, abs($x) + $l / 2.0 + 0.34)}]
+      set nwell_top [expr {max($nwell_top, $w)}]
+    }
+
+    # Contact a gate on X from below, where the X line runs
+    if {[local [lindex [dict get $device nets] 1]]} {
+      place $model $w $l $x [expr {$base + $w / 2.0 - 0.095}] bottom
+      rect m1 [expr {$x - 0.1}] [expr {$base - $x_drop}] [expr {$x + 0.1}] [expr {$base - 0.14}]
+      continue
+    }
     set centre [expr {$base + $w / 2.0 + 0.095}]
-    place $kind $w $l $x $centre
+    place $model $w $l $x $centre
 
     # Lift the gate via 0.4 um above the poly contact, because on narrow devices the
     # generator's own gate via sits too close to the drain and source vias.
     rect m1 [expr {$x - 0.1}] [expr {$centre + $w / 2.0 + 0.125}] [expr {$x + 0.1}] [expr {$centre + $w / 2.0 + 0.625}]
     via via1 $x [expr {$centre + $w / 2.0 + 0.525}]
-    set xmin [expr {min($xmin, $x - $l / 2.0 - 0.34)}]
-    set xmax [expr {max($xmax, $x + $l / 2.0 + 0.34)}]
   }
   if {$kind eq "pmos"} {
     rect nwell [expr {$xmin - 0.31}] [expr {$base - 0.31}] [expr {$xmax + 0.31}] [expr {$base + $tallest + 0.31}]
   }
+  if {$kind eq "island"} {
+    rect nwell [expr {-$nwell_edge - 0.31}] [expr {$base - 0.31}] [expr {$nwell_edge + 0.31}] [expr {$base + $nwell_top + 0.31}]
+  }
 
-  # diffusion channel
+  # diffusion channel, below the X and XR lines in an island
   set count [expr {[dict exists $track_count "$row down"] ? [dict get $track_count "$row down"] : 0}]
   set top [expr {$base - 0.31 - $channel_margin}]
+  if {$kind eq "island"} { set top [expr {$base - $x_drop - $xr_drop - 1.05}] }
   set y [expr {$top - $count * $pitch - $channel_margin}]
+  if {$kind eq "island"} {
+    set y [expr {min($y, $base - $x_drop + $load_rise - $load_half - 0.8)}]
+  }
   foreach side {up down} {
     set first [expr {$side eq "up" ? [dict get $channel_top $row] : $top}]
     if {![dict exists $track_index "$row $side"]} { continue }
@@ -557,38 +605,72 @@ foreach row $row_order {
       dict set track_y "$row $side" $net [expr {$first - $index * $pitch}]
     }
   }
-  if {$row eq "core_nmos"} {
-    lset y_islands 1 [expr {$y - 0.4}]
-    lset y_load 1 [expr {[lindex $y_islands 1] - 1.8 - $load_half}]
-    set y [expr {[lindex $y_load 1] - $load_half - 1.0}]
-  }
   puts "layout: row $row with [llength $entries] devices and taps on [dict get $track_count "$row up"] + [dict get $track_count "$row down"] tracks"
 }
 
-# Draw the loads
-foreach place $load_places {
-  lassign $place w l centre row bottom_x plate_x
-  set y [lindex $y_load $row]
-  set y_island [lindex $y_islands $row]
-  place cap_cmim $w $l $centre $y
-  via via4 $bottom_x $y
-  rect m6 [expr {$centre - $tm1 / 2}] [expr {min($y, $y_island)}] [expr {$centre + $tm1 / 2}] [expr {max($y, $y_island)}]
-  rect m6 [expr {min($centre, $plate_x) - $tm1 / 2}] [expr {$y_island - $tm1 / 2}] [expr {max($centre, $plate_x) + $tm1 / 2}] [expr {$y_island + $tm1 / 2}]
-}
-
-# Islands: TopVia1 onto a Metal5 pad, Via4 beside it on the side away from the loads
-set drops [lmap drop $drops {
-  lassign $drop net x row where
-  if {$where eq "plate"} { list $net $x [lindex $y_load $row] } else {
-    set y [lindex $y_islands $row]
-    set away [expr {$row == 0 ? -1 : 1}]
-    set foot [expr {$y + $away * 0.9}]
-    rect m5 [expr {$x - 0.5}] [expr {min($y - 0.5 * $away, $foot + 0.4 * $away)}] [expr {$x + 0.5}] [expr {max($y - 0.5 * $away, $foot + 0.4 * $away)}]
-    via via5 $x $y 1.0
-    via via4 $x $foot
-    list $net $x $foot
+# Islands: X and XR lines on Metal1, their stacks, and the loads above them
+proc stack {x y kinds} {
+  foreach kind $kinds {
+    via $kind $x $y
   }
-}]
+
+  # Pad the middle metals to their minimum area
+  foreach layer {m2 m3 m4} { rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] }
+}
+foreach row {island_f island_r} {
+  set base [dict get $row_base $row]
+  set places [dict get $island_loads $row]
+  set x_line [expr {$base - $x_drop}]
+  set xr_line [expr {$x_line - $xr_drop}]
+  set load_y [expr {$x_line + $load_rise}]
+  foreach side {-1 1} members [list $left $right] {
+    set stack_x [expr {$side * [dict get $places stack]}]
+    set range_x [expr {$side * [dict get $places range]}]
+    set inner $stack_x
+
+    # drains on X and XR down to their lines
+    foreach entry [dict get $placements $row] {
+      lassign $entry device x
+      if {$device in {tap ntap ptap} || $side * $x < 0} { continue }
+      set drain [lindex [dict get $device nets] 0]
+      if {![local $drain]} { continue }
+      set pin [expr {$x + $side * ([dict get $device l] / 2.0 + 0.19)}]
+      set line [expr {[string match */XR $drain] ? $xr_line : $x_line}]
+      rect m2 [expr {$pin - 0.1}] [expr {$line - 0.1}] [expr {$pin + 0.1}] [expr {$base + 0.2}]
+      via via1 $pin $line
+      if {$line == $x_line} { set inner [expr {$side < 0 ? max($inner, $pin) : min($inner, $pin)}] }
+      if {$line == $xr_line} { set range_start $pin }
+    }
+    foreach entry [dict get $placements $row] {
+      lassign $entry device x
+      if {$device in {tap ntap ptap} || $side * $x < 0} { continue }
+      if {[local [lindex [dict get $device nets] 1]]} {
+        set inner [expr {$side < 0 ? max($inner, $x) : min($inner, $x)}]
+      }
+    }
+    rect m1 [expr {min($inner, $stack_x) - 0.1}] [expr {$x_line - 0.1}] [expr {max($inner, $stack_x) + 0.1}] [expr {$x_line + 0.1}]
+    rect m1 [expr {min($range_start, $range_x) - 0.1}] [expr {$xr_line - 0.1}] [expr {max($range_start, $range_x) + 0.1}] [expr {$xr_line + 0.1}]
+
+    # X up to TopMetal1 beside the loads, XR up to the bottom plate of CR
+    stack $stack_x $x_line {via1 via2 via3 via4}
+    rect m5 [expr {$stack_x - 0.5}] [expr {$x_line - 0.3}] [expr {$stack_x + 0.5}] [expr {$load_y + 0.5}]
+    via via5 $stack_x $load_y 1.0
+    stack $range_x $xr_line {via1 via2 via3 via4}
+    set cl_x [expr {$side * [dict get $places CL]}]
+    rect m6 [expr {min($stack_x, $cl_x) - 0.5}] [expr {$load_y - $tm1 / 2}] [expr {max($stack_x, $cl_x) + 0.5}] [expr {$load_y + $tm1 / 2}]
+
+    # CL bottom plate down to the VSS stub
+    set ground_x [expr {$side * [dict get $places ground]}]
+    stack $ground_x $xr_line {via2 via3 via4}
+
+    # loads of this core
+    foreach device $loads {
+      if {[dict get $device inst] ni $members || [dict get $island_row [dict get $device cell]] ne $row} { continue }
+      set name [dict get $device name]
+      place cap_cmim [dict get $device w] [dict get $device l] [expr {$side * [dict get $places $name]}] $load_y
+    }
+  }
+}
 
 # Stubs on Metal2 from every pin to its net's track
 foreach pin $pins {
@@ -622,7 +704,6 @@ dict for {net xs} $risers {
       lappend keys $key
     }
   }
-  foreach drop $drops { if {[lindex $drop 0] eq $net} { lappend ys [lindex $drop 2] } }
   set low [tcl::mathfunc::min {*}$ys]
   set high [tcl::mathfunc::max {*}$ys]
   foreach x $xs {
