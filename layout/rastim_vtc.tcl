@@ -67,14 +67,15 @@ set left {xfp xrp xpp}
 set right {xfn xrn xpn}
 set matched {MIN MFX}
 set matched_row {fstage matched_f rstage matched_r}
-set mirrored_rows {island_f core_pmos core_nmos matched_f matched_r logic_pmos logic_nmos island_r}
+set mirrored_rows {island_f matched_f matched_r island_r core_pmos core_nmos logic_pmos logic_nmos}
 set logic_cells {xgate xorder}
 
-# Each starved node X and its range node XR stay inside an island at the top (F stages) or
-# the bottom (R stages) of the block: the devices on X, in this order from the axis, then
-# the X and XR via stacks and the loads. X and XR run on Metal1 below the devices, and no
-# track of another net passes over them.
-set island {MPS MI1P MI1N MSW MRG}
+# Each starved node X and its range node XR stay inside an island, above the matched rows
+# for the F stages and below them for the R stages: the devices on X and TAIL, in this
+# order from the axis, then the X and XR via stacks and the loads. X and XR run on Metal1
+# below the devices, and no track of another net passes over them. TAIL stays between the
+# matched rows and the islands, so that no edge elsewhere in the block kicks it.
+set island {MPS MI1P MI1N MSD MSW MRG}
 set island_row {fstage island_f rstage island_r}
 set island_gap 0.9
 set island_corridor 1.2
@@ -317,7 +318,7 @@ foreach row {island_f island_r} {
   }
   dict set placements $row $entries
 }
-set row_order {island_f core_pmos core_nmos matched_f matched_r logic_pmos logic_nmos island_r}
+set row_order {island_f matched_f matched_r island_r core_pmos core_nmos logic_pmos logic_nmos}
 set row_kind {island_f island core_pmos pmos core_nmos nmos matched_f nmos matched_r nmos logic_pmos pmos logic_nmos nmos island_r island}
 
 # Nets that stay inside an island
@@ -338,10 +339,13 @@ foreach row $row_order {
 
     # The devices are symmetric, so on the right of the axis the drain is taken on the
     # right-hand diffusion and every pin lies at the mirror image of its partner's.
+    # A device gated by X takes its drain and source up, so that its output never crosses
+    # the X line below it.
     if {$row in $mirrored_rows && $x > 0} { lassign [list $source $drain] drain source }
+    set away [expr {[local $gate] ? "up" : "down"}]
     foreach pin [list \
-        [list [expr {$x - $l / 2.0 - 0.19}] $drain $row down 0.135] \
-        [list [expr {$x + $l / 2.0 + 0.19}] $source $row down 0.135] \
+        [list [expr {$x - $l / 2.0 - 0.19}] $drain $row $away 0.135] \
+        [list [expr {$x + $l / 2.0 + 0.19}] $source $row $away 0.135] \
         [list $x $gate $row up [expr {[dict get $device w] + 0.62}]]] {
       if {![local [lindex $pin 1]]} { lappend pins $pin }
     }
@@ -522,7 +526,7 @@ dict for {key nets} $extent {
   dict set track_count $key [llength $occupied]
 }
 
-# Rows and their channels from the top down, with the islands at both ends
+# Rows and their channels from the top down
 set y 0.0
 set track_y [dict create]
 foreach row $row_order {
@@ -656,8 +660,8 @@ foreach row {island_f island_r} {
     rect m5 [expr {$stack_x - 0.5}] [expr {$x_line - 0.3}] [expr {$stack_x + 0.5}] [expr {$load_y + 0.5}]
     via via5 $stack_x $load_y 1.0
     stack $range_x $xr_line {via1 via2 via3 via4}
-    set cl_x [expr {$side * [dict get $places CL]}]
-    rect m6 [expr {min($stack_x, $cl_x) - 0.5}] [expr {$load_y - $tm1 / 2}] [expr {max($stack_x, $cl_x) + 0.5}] [expr {$load_y + $tm1 / 2}]
+    set cl_end [expr {$side * ([dict get $places CL] - $cl_half + $mim_edge + 0.8)}]
+    rect m6 [expr {min($stack_x, $cl_end) - 0.5}] [expr {$load_y - $tm1 / 2}] [expr {max($stack_x, $cl_end) + 0.5}] [expr {$load_y + $tm1 / 2}]
 
     # CL bottom plate down to the VSS stub
     set ground_x [expr {$side * [dict get $places ground]}]
