@@ -54,8 +54,9 @@ csr sr 0 3f
 cck ck 0 80f
 crst rst 0 20f
 
-* bias guess for the operating point, which can fail at the slow corner
-.nodeset v(iref)=0.89 v(vbn)=0.69 v(vbp)=0.41 v(xbias.vbpc)=0.21
+* Guess only the NMOS bias for the operating point, which can fail at the slow corner.
+* The typical guess for the PMOS bias stopped the drawn core from converging there.
+.nodeset v(iref)=0.89 v(vbn)=0.69
 
 .control
 set wr_singlescale

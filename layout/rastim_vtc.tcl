@@ -612,7 +612,7 @@ foreach row $row_order {
   puts "layout: row $row with [llength $entries] devices and taps on [dict get $track_count "$row up"] + [dict get $track_count "$row down"] tracks"
 }
 
-# Islands: X and XR lines on Metal1, their stacks, and the loads above them
+# Islands: X and XR lines on Metal1, their stacks, and the loads beside them
 proc stack {x y kinds} {
   foreach kind $kinds {
     via $kind $x $y
