@@ -71,11 +71,12 @@ set mirrored_rows {island_f matched_f matched_r island_r core_pmos core_nmos log
 set logic_cells {xgate xorder}
 
 # Each starved node X and its range node XR stay inside an island, above the matched rows
-# for the F stages and below them for the R stages: the devices on X and TAIL, in this
-# order from the axis, then the X and XR via stacks and the loads. X and XR run on Metal1
-# below the devices, and no track of another net passes over them. TAIL stays between the
-# matched rows and the islands, so that no edge elsewhere in the block kicks it.
-set island {MPS MI1P MI1N MSD MSW MRG}
+# for the F stages and below them for the R stages: the devices on X, TAIL and the first
+# inverter's output, in this order from the axis, then the X and XR via stacks and the
+# loads. X and XR run on Metal1 below the devices, and no track of another net passes over
+# them. TAIL stays between the matched rows and the islands, so that no edge elsewhere in
+# the block kicks it, and the F stage's output inverter drives the long wire to the XNOR.
+set island {MI2P MPS MI1P MI2N MI1N MSD MSW MRG}
 set island_row {fstage island_f rstage island_r}
 set island_gap 0.9
 set island_corridor 1.2
@@ -304,11 +305,15 @@ foreach row {island_f island_r} {
   set entries [list [list ntap 0.0]]
   foreach side {-1 1} members [list $left $right] {
     set edge [expr {0.22 + $island_corridor}]
+    set previous pmos
     foreach name $island {
       set device [lsearch -inline -nocase [lmap device [dict get $rows $row] {
         expr {[dict get $device inst] in $members && [dict get $device name] eq $name ? $device : [continue]}
       }] *]
-      if {$name eq "MI1N"} { set edge [expr {$edge + $island_gap}] }
+      if {$device eq ""} { continue }
+      set model [expr {[string match *pmos [dict get $device model]] ? "pmos" : "nmos"}]
+      if {$model ne $previous} { set edge [expr {$edge + $island_gap}] }
+      set previous $model
       set half [expr {[dict get $device l] / 2.0 + 0.34}]
       lappend entries [list $device [expr {$side * ($edge + $half)}]]
       set edge [expr {$edge + 2.0 * $half + $gap}]
