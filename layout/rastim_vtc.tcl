@@ -4,19 +4,26 @@
 set sizes {
   fstage {
     MCKP 1 0.13   MCKN 0.5 0.13
+    MGS1 2 0.13   MGS2 2 0.13   MGS3 0.5 0.13  MGS4 0.5 0.13
+    MGDP 1 0.13   MGDN 0.5 0.13
     MPB 2 0.5     MPS 1 0.13
-    MSW 1 0.13    MSD 1 0.13
+    MSW 4 0.26    MSD 4 0.26
     MIN 2 8       MFX 3 8
-    CL 4.8 4.8    CR 3 3        MRG 2 0.13
-    MI1P 1 0.5    MI1N 0.5 0.5  MI2P 1 0.13  MI2N 0.5 0.13
+    CL 2.6 2.6    CR 3.5 3.5    MRG 2 0.13
+    MK1 1 0.13    MK2 1 0.13
+    MI1P 2 0.5    MI1N 1 1      MI2P 1 0.13  MI2N 1 0.26
   }
   rstage {
     MCKP 1 0.13   MCKN 0.5 0.13
+    MGS1 2 0.13   MGS2 2 0.13   MGS3 0.5 0.13  MGS4 0.5 0.13
+    MGDP 1 0.13   MGDN 0.5 0.13
     MPB 2 0.5     MPS 1 0.13
-    MSW 1 0.13    MSD 1 0.13
+    MSW 4 0.26    MSD 4 0.26
     MIN 2 8       MFX 3 8
-    CL 4.8 4.8    CR 3 3        MRG 2 0.13
-    MI1P 1 0.5    MI1N 0.5 0.5
+    CL 2.6 2.6    CR 3.5 3.5    MRG 2 0.13
+    MK1 1 0.13    MK2 1 0.13
+    MI1P 2 0.5    MI1N 1 1      MI2P 1 0.13  MI2N 1 0.26
+    MI3P 1 0.13   MI3N 0.5 0.13
   }
   xnor {
     MAIP 1 0.13   MAIN 0.5 0.13  MBIP 1 0.13  MBIN 0.5 0.13
@@ -76,7 +83,7 @@ set logic_cells {xgate xorder}
 # loads. X and XR run on Metal1 below the devices, and no track of another net passes over
 # them. TAIL stays between the matched rows and the islands, so that no edge elsewhere in
 # the block kicks it, and the F stage's output inverter drives the long wire to the XNOR.
-set island {MI2P MPS MI1P MI2N MI1N MSD MSW MRG}
+set island {MGS1 MGS2 MGDP MI2P MPS MI1P MI2N MI1N MK2 MK1 MGS4 MGS3 MGDN MSD MSW MRG}
 set island_row {fstage island_f rstage island_r}
 set island_gap 0.9
 set island_corridor 1.2
