@@ -78,12 +78,16 @@ set mirrored_rows {island_f matched_f matched_r island_r core_pmos core_nmos log
 set logic_cells {xgate xorder}
 
 # Each starved node X and its range node XR stay inside an island, above the matched rows
-# for the F stages and below them for the R stages: the devices on X, TAIL and the first
-# inverter's output, in this order from the axis, then the X and XR via stacks and the
-# loads. X and XR run on Metal1 below the devices, and no track of another net passes over
-# them. TAIL stays between the matched rows and the islands, so that no edge elsewhere in
-# the block kicks it, and the F stage's output inverter drives the long wire to the XNOR.
-set island {MGS1 MGS2 MGDP MI2P MPS MI1P MI2N MI1N MK2 MK1 MGS4 MGS3 MGDN MSD MSW MRG}
+# for the F stages and below them for the R stages, with the X and XR via stacks and the
+# loads at its outer end. From the axis the island holds the PMOS that touch neither X nor
+# XR, the precharge switch and first-inverter PMOS, then the NMOS: the steering pair with
+# its NOR2 and dump-gate inverter beside it, the latch, the first and second inverters and
+# the range switch. X and XR run on Metal1 below the devices and start at the precharge
+# switch, so no track of another net passes over them and every riser that must cross an
+# island row keeps to the corridor between the axis and that switch. TAIL stays between
+# the matched rows and the islands, so that no edge elsewhere in the block kicks it, and
+# the second inverter drives the long wire out of the island.
+set island {MI2P MGS1 MGS2 MGDP MPS MI1P MGDN MGS3 MGS4 MSD MSW MK2 MK1 MI1N MI2N MRG}
 set island_row {fstage island_f rstage island_r}
 set island_gap 0.9
 set island_corridor 1.2
@@ -396,6 +400,18 @@ dict for {row places} $island_loads {
 
 # Risers of island nets stay clear of the stacks and loads
 set island_limit [expr {[tcl::mathfunc::min {*}[dict values $island_edge]] - 0.35}]
+
+# Find the corridor: inside the first drain or gate on X of either island
+set corridor_limit 1e9
+foreach row {island_f island_r} {
+  foreach entry [dict get $placements $row] {
+    lassign $entry device x
+    if {$device in {tap ntap ptap}} { continue }
+    lassign [dict get $device nets] drain gate
+    if {[local $drain]} { set corridor_limit [expr {min($corridor_limit, abs($x) + [dict get $device l] / 2.0 + 0.19 - 0.4)}] }
+    if {[local $gate]} { set corridor_limit [expr {min($corridor_limit, abs($x) - [dict get $device l] / 2.0 - 0.4)}] }
+  }
+}
 set risers [dict create]
 
 # Mirror image of every net of core P in core N, and of the paired gating and order devices
@@ -448,11 +464,24 @@ proc free {x} {
   return 1
 }
 set island_nets [lsort -unique [lmap pin $pins {expr {[lindex $pin 2] in {island_f island_r} ? [lindex $pin 1] : [continue]}}]]
-set others [lmap net [lsort [dict keys $reach]] {expr {$net in $island_nets ? [continue] : $net}}]
-foreach net [concat $island_nets $others] {
+set passing {}
+set split [lsearch $row_order island_r]
+foreach net [lsort [dict keys $reach]] {
+  set keys [dict keys [dict get $reach $net]]
+
+  # Supplies and bias lines are quiet, so they may cross
+  if {$net in {VDD VSS VBN VBP}} { continue }
+  set above [llength [lmap key $keys {expr {[lsearch $row_order [lindex $key 0]] < $split || $key eq "island_r up" ? $key : [continue]}}]]
+  set below [llength [lmap key $keys {expr {[lsearch $row_order [lindex $key 0]] > $split || $key eq "island_r down" ? $key : [continue]}}]]
+  if {($above && $below) || ("island_f up" in $keys && [llength $keys] > 1)} { lappend passing $net }
+}
+puts "layout: [llength $passing] nets rise past an island, within [format %.2f $corridor_limit] um of the axis"
+set others [lmap net [lsort [dict keys $reach]] {expr {$net in $island_nets || $net in $passing ? [continue] : $net}}]
+set island_nets [lmap net $island_nets {expr {$net in $passing ? [continue] : $net}}]
+foreach net [concat $passing $island_nets $others] {
   if {[dict exists $risers $net] || [dict size [dict get $reach $net]] < 2} { continue }
   set partner [expr {[dict exists $mirror $net] ? [dict get $mirror $net] : ""}]
-  set limit [expr {$net in $island_nets ? $island_limit : 1e9}]
+  set limit [expr {$net in $passing ? $corridor_limit : $net in $island_nets ? $island_limit : 1e9}]
   set xs [dict get $pin_x $net]
   set slot [expr {round(([tcl::mathop::+ {*}$xs] / [llength $xs]) / $pitch)}]
   for {set step 0} {$step < 1000} {incr step} {
@@ -625,6 +654,8 @@ foreach row $row_order {
 }
 
 # Islands: X and XR lines on Metal1, their stacks, and the loads beside them
+set quiet_lines {}
+set crossings {}
 proc stack {x y kinds} {
   foreach kind $kinds {
     via $kind $x $y
@@ -666,6 +697,8 @@ foreach row {island_f island_r} {
     }
     rect m1 [expr {min($inner, $stack_x) - 0.1}] [expr {$x_line - 0.1}] [expr {max($inner, $stack_x) + 0.1}] [expr {$x_line + 0.1}]
     rect m1 [expr {min($range_start, $range_x) - 0.1}] [expr {$xr_line - 0.1}] [expr {max($range_start, $range_x) + 0.1}] [expr {$xr_line + 0.1}]
+    lappend quiet_lines [list [expr {min($inner, $stack_x) - 0.1}] [expr {max($inner, $stack_x) + 0.1}] $x_line]
+    lappend quiet_lines [list [expr {min($range_start, $range_x) - 0.1}] [expr {max($range_start, $range_x) + 0.1}] $xr_line]
 
     # X up to TopMetal1 beside the loads, XR up to the bottom plate of CR
     stack $stack_x $x_line {via1 via2 via3 via4}
@@ -724,9 +757,18 @@ dict for {net xs} $risers {
   set high [tcl::mathfunc::max {*}$ys]
   foreach x $xs {
     rect m4 [expr {$x - 0.1}] [expr {$low - 0.145}] [expr {$x + 0.1}] [expr {$high + 0.145}]
+    foreach line $quiet_lines {
+      lassign $line line_low line_high line_y
+      if {$x + 0.1 > $line_low && $x - 0.1 < $line_high && $low - 0.145 < $line_y && $line_y < $high + 0.145} {
+        lappend crossings $net
+      }
+    }
     foreach key $keys { via via3 $x [dict get $track_y $key $net] }
   }
 }
+
+# Report risers across a starved node or a range node
+puts "layout: [llength [lsort -unique $crossings]] nets rise across an X or XR line [lsort -unique $crossings]"
 
 # Port labels on a track of each port
 foreach port $top_ports {
