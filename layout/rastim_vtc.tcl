@@ -469,8 +469,9 @@ set split [lsearch $row_order island_r]
 foreach net [lsort [dict keys $reach]] {
   set keys [dict keys [dict get $reach $net]]
 
-  # Supplies and bias lines are quiet, so they may cross
-  if {$net in {VDD VSS VBN VBP}} { continue }
+  # Let quiet nets cross. TAIL counts as one, because the dump device holds it while its
+  # current is not steered into X, and its riser would otherwise double its wiring.
+  if {$net in {VDD VSS VBN VBP} || [string match */TAIL $net]} { continue }
   set above [llength [lmap key $keys {expr {[lsearch $row_order [lindex $key 0]] < $split || $key eq "island_r up" ? $key : [continue]}}]]
   set below [llength [lmap key $keys {expr {[lsearch $row_order [lindex $key 0]] > $split || $key eq "island_r down" ? $key : [continue]}}]]
   if {($above && $below) || ("island_f up" in $keys && [llength $keys] > 1)} { lappend passing $net }
