@@ -81,3 +81,98 @@ Bench names are those of ``signoff/rastim.toml``.
      - medium
      - BOTH passes a delay of four inverters, two of them long, after its gate, so it reaches the logic after EN has reached the taps.
      - The margin at every corner is still to be measured (pending).
+
+Review of the first landing
+---------------------------
+
+The first landing was reviewed as a design review, from its netlists, benches, waveforms and the clean-clone CI run.
+Findings R1 to R10 come from that review, and C1 to C5 from the check of the revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The ring loses short windows: below about 78 ps at tt nothing is counted, so the transfer has a dead band near zero input.
+     - high
+     - Per-stage rail switches driven straight from one gate each, and windows stretched so that none is a runt (see the TDC entries of the design failures).
+       The stretch is not yet taken back exactly, so the row stays open.
+     - ``tdc`` (project rows ``tdc_code_error`` and ``tdc_window_error``), ``chain_typical``, ``chain_corners`` and ``zero_cross_code_error``.
+   * - R2
+     - The mid capture samples the taps before they settle, and the co-simulated logic cannot see a setup miss.
+     - high
+     - BOTH reaches the logic through a delay chain timed after the taps settle.
+     - ``tdc`` prints ``mid_capture_margin_ps`` from the analog waveforms with the Liberty setup and hold of the corner (project row ``mid_capture_margin``).
+   * - R3
+     - The code span moves with the corner, from about +-25 codes at ff_hot to +-12 at ss_cold.
+     - medium
+     - Open. An unstarved rail-switched stage cannot be faster than about 42 ps at tt and 68 ps at ss_cold, and starving only slows it.
+     - Project rows ``code_span_100`` (``chain``) and ``code_span_25`` (``chain25``), both on the pending list.
+   * - R4
+     - The linearity margin is thin (3.27% at ff_hot against 3%).
+     - medium
+     - Self-timed steering keeps the starving devices' common node from collapsing, and the R path has the same inverter load as the F path.
+       The first landing's figures also carried unsettled first levels, see R8.
+     - ``lin100`` and ``lin25`` at every corner.
+   * - R5
+     - Power is over its limit.
+     - medium
+     - The top level has separate VDDA and VDDD pins, and the power bench gives each block its own supply and prints its share.
+       The structural saving in the logic is still to come.
+     - ``power`` (``power_100``, pending, with the shares).
+   * - R6
+     - The leaf schematics are written by a script, not drawn.
+     - medium
+     - Not made yet.
+     - Pending (``drawn_schematics``).
+   * - R7
+     - Start-up is preset in every bench.
+     - medium
+     - A start-up bench ramps the supplies from zero with no preset node and prints the time to the first settled code.
+     - ``startup`` (project row ``startup_time``).
+   * - R8
+     - The whole-chain benches measured before the converter had settled.
+     - high
+     - Every whole-chain bench starts from the operating point with the logic co-simulated, and ``lin100`` runs three warm-up conversions.
+       At tt the chain's D then agrees with ``lin100``'s within 1.1 ps at every level.
+     - ``chain`` against ``lin100``, in the runs named in the README.
+   * - R9
+     - The TDC has no bench of its own.
+     - high
+     - ``tdc`` drives the gating cell, the order cell, the ring and the co-simulated logic with pulse pairs of set windows, made by sources through real inverters.
+     - Project rows ``tdc_code_error``, ``tdc_window_error``, ``tdc_en_skew`` and ``mid_capture_margin``.
+   * - R10
+     - CI is over its time aim.
+     - low
+     - The whole-chain benches take the stage delay from their own taps, which drops the replica ring, and the CPU time of each bench is listed in the README.
+     - The CI log.
+   * - C1
+     - EN and ENB inherit the skew between a pulse and its complement.
+     - high
+     - The true and complement phases come from one light node, through an inverter and a transmission gate, and are buffered alike.
+     - ``tdc`` (``tdc_en_skew``).
+   * - C2
+     - Shared rail switches let the ring run on after EN falls.
+     - high
+     - Each stage keeps its own switches.
+     - ``tdc``.
+   * - C3
+     - Standard cells in every whole-chain deck would break the CI time.
+     - medium
+     - Only the power bench carries the standard cells, and the others co-simulate the logic.
+     - The CI log.
+   * - C4
+     - The power split does not close at 0.6 mW.
+     - medium
+     - Not made yet; the logic's saving comes with the logic flow.
+     - ``power_100`` (pending).
+   * - C5
+     - BOTH is not always 300 ps wide.
+     - low
+     - The narrowest pulse is at least 280 ps at every corner (``lin100``), and the margin row reads the capture over the windows where the leading count matters.
+     - ``min_pulse`` and ``mid_capture_margin``.
