@@ -4,7 +4,7 @@ CELLS := bias clock fstage rstage xnor gate order ring
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(CELLS:%=xschem/rastim_%.sch)
 NETLISTS := $(CELLS:%=build/spice/rastim_%.spice)
-STIMULI := lin100 lin25 cmshift chain zerocross power
+STIMULI := lin100 lin25 cmshift chain zerocross power tdc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all schematics netlists stimuli logic cosim test test-measure test-logic signoff check staircase clean
@@ -53,6 +53,10 @@ build/stimulus/zerocross.inc: tools/stair.py
 build/stimulus/power.inc: tools/stair.py
 	@mkdir -p build/stimulus
 	python3 tools/stair.py --levels 2 --start-mv -300 --stop-mv 300 --period-ns 10 --out $@
+
+build/stimulus/tdc.inc: tools/windows.py
+	@mkdir -p build/stimulus
+	python3 tools/windows.py --out $@
 
 # the main job: whole converter at typical over a +-300 mV staircase
 staircase: all

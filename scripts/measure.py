@@ -5,6 +5,7 @@ import argparse
 import csv
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -388,6 +389,224 @@ def run_chain(wave, clock, threshold, options):
     ]
 
 
+# TDC bench
+TAP_COLUMNS = [f"v(tap{stage})" for stage in range(13)]
+LIBERTY_DIR = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
+LIBERTY_FILES = {
+    "tt": "sg13g2_stdcell_typ_1p20V_25C.lib",
+    "ss_cold": "sg13g2_stdcell_slow_1p08V_125C.lib",
+    "ff_hot": "sg13g2_stdcell_fast_1p32V_m40C.lib",
+}
+TIME_UNITS = {"1ps": 1e-12, "10ps": 1e-11, "100ps": 1e-10, "1ns": 1e-9}
+
+
+def liberty_groups(text, keyword, name=None):
+    # Yield the body of each group KEYWORD (NAME) { ... }, matching its braces
+    label = r'\s*' if name is None else rf'\s*"?{re.escape(name)}"?\s*'
+    for match in re.finditer(rf"\b{keyword}\s*\({label}\)\s*{{", text):
+        depth = 1
+        for position in range(match.end(), len(text)):
+            if text[position] == "{":
+                depth += 1
+            elif text[position] == "}":
+                depth -= 1
+                if depth == 0:
+                    yield text[match.end():position]
+                    break
+
+
+def liberty_group(text, keyword, name, where):
+    for body in liberty_groups(text, keyword, name):
+        return body
+    raise MeasureError(f"{where}: no complete group {keyword} ({name})")
+
+
+def liberty_constraints(path, cell="sg13g2_dfrbp_1", pin="D"):
+    """Setup and hold of PIN against the clock in s, from the fastest slews of each table."""
+    try:
+        with open(path, encoding="utf-8", errors="replace") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot open {path}: {error.strerror}") from None
+    unit = re.search(r'\btime_unit\s*:\s*"?([0-9a-z]+)"?', text)
+    if unit is None or unit.group(1) not in TIME_UNITS:
+        raise MeasureError(f"{path}: no time_unit that this script knows")
+    scale = TIME_UNITS[unit.group(1)]
+
+    body = liberty_group(liberty_group(text, "cell", cell, path), "pin", pin, f"{path}: {cell}")
+    found = {}
+    for timing in liberty_groups(body, "timing"):
+        kind = re.search(r"timing_type\s*:\s*(\w+)", timing)
+        if kind is None or kind.group(1) not in ("setup_rising", "hold_rising"):
+            continue
+        firsts = [float(value) for value in re.findall(r'values\s*\(\s*\\?\s*"\s*([-0-9.eE+]+)', timing)]
+        if not firsts:
+            raise MeasureError(f"{path}: {cell} pin {pin} has a {kind.group(1)} arc without values")
+        found[kind.group(1)] = max(firsts) * scale
+    for kind in ("setup_rising", "hold_rising"):
+        if kind not in found:
+            raise MeasureError(f"{path}: {cell} pin {pin} has no {kind} arc")
+    return found["setup_rising"], found["hold_rising"]
+
+
+def corner_liberty(options):
+    if options.liberty:
+        return options.liberty
+    corner = os.environ.get("SIGNOFF_CORNER")
+    root = os.environ.get("PDK_ROOT")
+    if corner not in LIBERTY_FILES:
+        raise MeasureError(f"no Liberty file for corner {corner!r}; give --liberty")
+    if not root:
+        raise MeasureError("PDK_ROOT is not set; give --liberty")
+    return os.path.join(root, LIBERTY_DIR, LIBERTY_FILES[corner])
+
+
+def all_crossings(time, values, threshold):
+    return np.sort(np.concatenate([crossings(time, values, threshold, True),
+                                   crossings(time, values, threshold, False)]))
+
+
+def between(edges, start, stop):
+    return edges[(edges > start) & (edges < stop)]
+
+
+def stage_delay(edges, start, stop, skip=4):
+    """Mean spacing of the tap transitions of a running ring, past its first SKIP transitions."""
+    inside = between(edges, start, stop)[skip:]
+    # Use an even number of intervals, because rising and falling taps alternate
+    if inside.size % 2 == 0:
+        inside = inside[1:]
+    if inside.size < 9:
+        raise MeasureError(f"only {inside.size} tap transitions in the stage delay window from {ns(start)} to {ns(stop)}")
+    return float(inside[-1] - inside[0]) / (inside.size - 1)
+
+
+def count_steps(windows, counts):
+    """Window at which the count first reaches k and stays there, for k = 1, 2, ..., as the midpoint of the sweep steps."""
+    order = np.argsort(windows)
+    windows = np.asarray(windows, dtype=float)[order]
+    counts = np.asarray(counts)[order]
+    steps = []
+    for k in range(1, int(counts.max()) + 1):
+        below = np.flatnonzero(counts < k)
+        if below.size == 0:
+            steps.append((k, float(windows[0])))
+        elif below[-1] < windows.size - 1:
+            last = below[-1]
+            steps.append((k, float(windows[last] + windows[last + 1]) / 2))
+    return steps
+
+
+def window_error(steps, tau):
+    """Largest distance of a count step from k*tau - phi0, with phi0 fitted to the steps from k = 2 on."""
+    if len(steps) < 3:
+        raise MeasureError(f"the sweep shows {len(steps)} count steps, fewer than 3")
+    phi0 = float(np.mean([k * tau - window for k, window in steps[1:]]))
+    errors = [abs(window - (k * tau - phi0)) for k, window in steps]
+    worst = int(np.argmax(errors))
+    return errors[worst], phi0, steps[worst][0]
+
+
+def edge_skew(first_rises, first_falls, second_rises, second_falls):
+    """Largest distance from an edge of one line to the nearest opposite edge of its complement."""
+    worst = 0.0
+    for edges, partners in ((first_rises, second_falls), (first_falls, second_rises),
+                            (second_rises, first_falls), (second_falls, first_rises)):
+        for edge in edges:
+            if partners.size == 0:
+                raise MeasureError(f"the edge at {ns(edge)} has no complementary edge")
+            worst = max(worst, float(np.min(np.abs(partners - edge))))
+    return worst
+
+
+def run_tdc(wave, clock, threshold, options):
+    for name in CODE_COLUMNS + TAP_COLUMNS + ["v(both)", "en", "enb"]:
+        wave.column(name)
+    setup, hold = liberty_constraints(corner_liberty(options))
+    log(f"flip-flop setup {setup * 1e12:.1f} ps, hold {hold * 1e12:.1f} ps (a negative hold is taken as 0)")
+    hold = max(hold, 0.0)
+
+    options.levels = 1 + options.code_levels + options.sweep_levels
+    levels = measure_levels(wave, clock, threshold, options)
+    codes = read_codes(wave, clock, threshold, levels, options)
+    taps = [wave.column(name) for name in TAP_COLUMNS]
+    tap_edges = np.sort(np.concatenate([all_crossings(wave.time, values, threshold) for values in taps]))
+    both_rises = crossings(wave.time, wave.column("v(both)"), threshold, True)
+    enable = {name: (crossings(wave.time, wave.column(name), threshold, True),
+                     crossings(wave.time, wave.column(name), threshold, False)) for name in ("en", "enb")}
+
+    # Measure the stage delay in the long leading window of level 0
+    first = levels[0]
+    tau = stage_delay(tap_edges, min(first.rise_p, first.rise_n), max(first.rise_p, first.rise_n))
+    log(f"tau {tau * 1e12:.3f} ps from level 0 (leading window {first.lead * 1e12:.1f} ps)")
+
+    extra = []
+    margins = []
+    skews = []
+    sweep_windows = []
+    sweep_counts = []
+    for position, level in enumerate(levels[1:], 1):
+        lead_start = min(level.rise_p, level.rise_n)
+        lead_stop = min(level.fall_p, level.fall_n)
+        start_state = [np.interp(lead_start, wave.time, values) >= threshold for values in taps]
+        end_state = [np.interp(level.ck_fall, wave.time, values) >= threshold for values in taps]
+        count = sum(before != after for before, after in zip(start_state, end_state))
+        expected = expected_code(level.difference, tau, False)
+        row = {"code": codes[position], "expected": expected, "flips": count}
+
+        # Check the mid capture against the tap transitions of each window
+        if abs(level.difference) <= options.margin_span_ps * 1e-12:
+            both = first_between(both_rises, lead_start, level.ck_fall)
+            if both is None:
+                raise MeasureError(f"level {level.index}: BOTH does not rise before CK falls")
+            lead_edges = between(tap_edges, lead_start, lead_stop)
+            trail_edges = between(tap_edges, lead_stop, level.ck_fall)
+            if lead_edges.size:
+                margins.append(both - lead_edges[-1] - setup)
+                row["setup_ps"] = f"{(both - lead_edges[-1] - setup) * 1e12:.1f}"
+            if trail_edges.size:
+                margins.append(trail_edges[0] - both - hold)
+                row["hold_ps"] = f"{(trail_edges[0] - both - hold) * 1e12:.1f}"
+
+        # Take the EN and ENB edges of windows of 10 ps and more
+        windows = [abs(level.lead), abs(level.trail)]
+        if all(window >= options.skew_window_ps * 1e-12 or window < 1e-12 for window in windows):
+            start, stop = level.ck_rise, level.ck_fall
+            lines = [between(edges, start, stop) for name in ("en", "enb") for edges in enable[name]]
+            skews.append(edge_skew(*lines))
+
+        if position > options.code_levels:
+            sweep_windows.append(level.difference)
+            sweep_counts.append(count)
+            if count >= len(TAP_COLUMNS):
+                raise MeasureError(f"level {level.index}: the sweep window turns the ring a whole lap")
+        extra.append(row)
+
+    # Compare the codes with the quantised windows
+    code_error = max(abs(row["code"] - row["expected"]) for row in extra)
+    steps = count_steps(sweep_windows, sweep_counts)
+    error, phi0, worst = window_error(steps, tau)
+    log("count steps: " + ", ".join(f"{k} at {window * 1e12:.1f} ps" for k, window in steps))
+    log(f"phi0 {phi0 * 1e12:.2f} ps, worst step {worst}")
+    if not margins:
+        raise MeasureError(f"no level within {options.margin_span_ps:g} ps has a tap transition")
+    if not skews:
+        raise MeasureError("no level has windows long enough for the EN skew")
+    log_levels(levels[1:], [{key: value for key, value in row.items()} for row in extra])
+    if options.table:
+        write_table(options.table, levels[1:], [{key: row.get(key, "") for key in
+                    ("code", "expected", "flips", "setup_ps", "hold_ps")} for row in extra])
+    return [
+        ("code_error_lsb", code_error, 0),
+        ("window_error_ps", error * 1e12, 3),
+        ("window_error_tau", error / tau, 4),
+        ("tau_ps", tau * 1e12, 3),
+        ("en_skew_ps", max(skews) * 1e12, 3),
+        ("en_skew_tau", max(skews) / tau, 4),
+        ("mid_capture_margin_ps", min(margins) * 1e12, 3),
+    ]
+
+
 # Command line
 def positive(text):
     value = float(text)
@@ -458,6 +677,18 @@ def parse(argv):
     chain.add_argument("--sample", type=fraction, default=0.75,
                        help="fraction of the reading period where the bits are read (default 0.75)")
     chain.add_argument("--halve", action="store_true", help="wide mode, one LSB is two stage delays")
+    tdc = commands.add_parser("tdc", parents=[common], help="TDC code, window counting, EN skew and mid-capture margin")
+    tdc.add_argument("--code-levels", type=count, required=True, help="window pairs after the stage delay level")
+    tdc.add_argument("--sweep-levels", type=count, required=True, help="single windows after the pairs")
+    tdc.add_argument("--liberty", default=None,
+                     help="Liberty file for the flip-flop timing (default: the one of $SIGNOFF_CORNER)")
+    tdc.add_argument("--margin-span-ps", type=positive, default=200.0,
+                     help="largest |a + b| whose mid-capture margin is taken (default 200)")
+    tdc.add_argument("--skew-window-ps", type=positive, default=10.0,
+                     help="shortest window whose EN and ENB edges are compared (default 10)")
+    tdc.add_argument("--latency", type=int, default=1, help="periods from conversion to code (default 1)")
+    tdc.add_argument("--sample", type=fraction, default=0.75,
+                     help="fraction of the reading period where the bits are read (default 0.75)")
 
     options = parser.parse_args(argv)
     if options.command == "chain" and options.latency < 0:
@@ -467,7 +698,7 @@ def parse(argv):
 
 def main(argv=None):
     options = parse(argv)
-    runners = {"lin": run_lin, "offset": run_offset, "shift": run_shift, "chain": run_chain}
+    runners = {"lin": run_lin, "offset": run_offset, "shift": run_shift, "chain": run_chain, "tdc": run_tdc}
     try:
         vdd = options.vdd if options.vdd is not None else default_vdd()
         threshold = vdd / 2

@@ -1,0 +1,78 @@
+#!/usr/bin/env python3
+"""Pulse pairs for the TDC bench
+
+Writes the PWL sources that drive the two pulse inverters of benches/tdc.sp, one pulse pair per
+clock period: a long conversion for the stage delay, a set of leading and trailing window pairs
+for the code, then a sweep of a single leading window for the counting error.
+"""
+import argparse
+
+# leading and trailing windows in ps, same and opposite signs
+PAIRS = [
+    (0, 0), (20, 20), (-20, -20), (50, 50), (-50, -50), (100, 60), (-60, -100), (150, -40),
+    (-150, 40), (40, -150), (200, 200), (-200, -200), (300, -100), (-100, 300), (400, 400),
+    (-400, -400), (400, -380), (-380, 400), (250, 150), (-130, -190),
+]
+
+EDGE_PS = 40
+
+
+def pulse_edges(start_ns, lead_ps, trail_ps, width_ps, lead_at_ps):
+    # The P pulse is lead + trail wider than the N pulse, centred on the nominal edges.
+    rise_p = lead_at_ps - lead_ps / 2
+    rise_n = lead_at_ps + lead_ps / 2
+    fall_p = lead_at_ps + width_ps + trail_ps / 2
+    fall_n = lead_at_ps + width_ps - trail_ps / 2
+    return [(start_ns * 1e3 + rise, start_ns * 1e3 + fall) for rise, fall in ((rise_p, fall_p), (rise_n, fall_n))]
+
+
+def pwl(name, node, pulses):
+    # The source drives an inverter, so it sits high and falls for each pulse.
+    points = ["0 {vdd}"]
+    for rise, fall in pulses:
+        points += [f"{rise - EDGE_PS / 2:.3f}p {{vdd}}", f"{rise + EDGE_PS / 2:.3f}p 0",
+                   f"{fall - EDGE_PS / 2:.3f}p 0", f"{fall + EDGE_PS / 2:.3f}p {{vdd}}"]
+    lines = [f"{name} {node} 0 pwl("]
+    for index in range(0, len(points), 4):
+        lines.append("+ " + " ".join(points[index:index + 4]))
+    lines[-1] += ")"
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--first-ns", type=float, default=2.0, help="first CK_IN rising edge")
+    parser.add_argument("--period-ns", type=float, default=10.0)
+    parser.add_argument("--lead-at-ps", type=float, default=1300.0, help="nominal leading edges after CK_IN rises")
+    parser.add_argument("--width-ps", type=float, default=900.0, help="nominal pulse width")
+    parser.add_argument("--sweep-stop-ps", type=float, default=160.0)
+    parser.add_argument("--sweep-step-ps", type=float, default=4.0)
+    parser.add_argument("--out", required=True)
+    arguments = parser.parse_args()
+
+    # Run the stage delay conversion first: a 1.5 ns leading and a 0.5 ns trailing window.
+    start = arguments.first_ns
+    conversions = [[(start * 1e3 + 1000, start * 1e3 + 3500), (start * 1e3 + 2500, start * 1e3 + 3000)]]
+
+    # Add the window pairs and the sweep
+    sweep = []
+    window = 0.0
+    while window <= arguments.sweep_stop_ps + 1e-9:
+        sweep.append((window, 0.0))
+        window += arguments.sweep_step_ps
+    for index, (lead, trail) in enumerate(PAIRS + sweep, 1):
+        conversion_start = arguments.first_ns + index * arguments.period_ns
+        conversions.append(pulse_edges(conversion_start, lead, trail, arguments.width_ps, arguments.lead_at_ps))
+
+    stop_ns = arguments.first_ns + (len(conversions) + 0.8) * arguments.period_ns
+    with open(arguments.out, "w") as handle:
+        handle.write(f"* written by tools/windows.py: 1 stage delay conversion, {len(PAIRS)} window pairs,"
+                     f" {len(sweep)} sweep windows\n")
+        handle.write(f".csparam tdc_stop={stop_ns:g}n\n")
+        handle.write(pwl("vpp", "pp_s", [pulses[0] for pulses in conversions]) + "\n")
+        handle.write(pwl("vpn", "pn_s", [pulses[1] for pulses in conversions]) + "\n")
+    print(f"wrote {arguments.out}: {len(conversions)} conversions, code levels {len(PAIRS)}, sweep levels {len(sweep)}")
+
+
+if __name__ == "__main__":
+    main()
