@@ -49,10 +49,11 @@ ccode5 code5 0 5f
 
 * replica of the ring with its own bias, free-running during the warm-up only, for the stage delay
 ven2 en2 0 pwl(0 0 2n 0 2.05n {vdd} 9n {vdd} 9.05n 0)
+venb2 enb2 0 pwl(0 {vdd} 2n {vdd} 2.05n 0 9n 0 9.05n {vdd})
 iref2 vdd iref2 20u
 rref2 vdd iref2 1meg
 xbias2 iref2 vbn2 vbp2 vdd 0 rastim_bias
-xring2 en2 0 vbn2 vbp2 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 ringtap vdd 0 rastim_ring
+xring2 en2 enb2 0 vbn2 vbp2 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 ringtap vdd 0 rastim_ring
 cr0 r0 0 6f
 cr1 r1 0 6f
 cr2 r2 0 6f

@@ -33,8 +33,8 @@ ccn vinn 0 500f
 * converter blocks
 xbias iref vbn vbp vdd 0 rastim_bias
 xclock ck_in vbn vbp range ck ckd rst vdd 0 rastim_clock
-xvtc vinp vinn ck ckd rst vbn vbp range en both sl sr pulsep pulsen vdd 0 rastim_vtc
-xring en rst vbn vbp tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 vdd 0 rastim_ring
+xvtc vinp vinn ck ckd rst vbn vbp range en enb both sl sr pulsep pulsen vdd 0 rastim_vtc
+xring en enb rst vbn vbp tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 vdd 0 rastim_ring
 
 * logic input pins, estimated from the standard-cell netlist
 ctap0 tap0 0 6f

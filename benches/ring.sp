@@ -14,8 +14,9 @@ xdp vbp vbp vdd vdd sg13_lv_pmos w=2u l=2u
 * reset for 1 ns, then run freely
 vrst rst 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
 ven en 0 pwl(0 0 1.5n 0 1.55n {vdd})
+venb enb 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0)
 
-xring en rst vbn vbp tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 vdd 0 rastim_ring
+xring en enb rst vbn vbp tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 vdd 0 rastim_ring
 
 * load every tap like three flip-flop inputs
 ct0 tap0 0 10f
@@ -36,7 +37,7 @@ ct12 tap12 0 10f
 set num_threads=1
 save v(tap12) v(half)
 
-* run 16 ns, since the slow corner reaches its seventh TAP12 edge near 14 ns
+* run 16 ns, since the slow corner reaches its seventh TAP12 edge near 15 ns
 tran 3p 16n
 
 * average five periods after the first whole one

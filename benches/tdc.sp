@@ -38,9 +38,9 @@ cpp pulsep 0 2f
 cpn pulsen 0 2f
 
 * blocks under test
-xgate pulsep pulsen ck gp gn en both vdd 0 rastim_gate
+xgate pulsep pulsen ck gp gn en enb both vdd 0 rastim_gate
 xorder gp gn rst sl sr vdd 0 rastim_order
-xring en rst vbn vbp tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 vdd 0 rastim_ring
+xring en enb rst vbn vbp tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 vdd 0 rastim_ring
 xlogic tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 sl sr both ck rst 0 resetb
 + code0 code1 code2 code3 code4 code5 vdd 0 rastim_logic
 ccode0 code0 0 5f
@@ -56,13 +56,11 @@ ccode5 code5 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(ck) v(pulsep) v(pulsen) v(both) v(xring.eni) v(xring.enb)
+save v(ck) v(pulsep) v(pulsen) v(both) v(en) v(enb)
 + v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10) v(tap11) v(tap12)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-tran 10p $&tdc_stop
-let en = v(xring.eni)
-let enb = v(xring.enb)
-wrdata tdc.txt v(ck) v(pulsep) v(pulsen) v(both) en enb v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6)
+tran 20p $&tdc_stop
+wrdata tdc.txt v(ck) v(pulsep) v(pulsen) v(both) v(en) v(enb) v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6)
 + v(tap7) v(tap8) v(tap9) v(tap10) v(tap11) v(tap12) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 .endc
 .end

@@ -498,24 +498,36 @@ def count_steps(windows, counts):
 
 
 def window_error(steps, tau):
-    """Largest distance of a count step from k*tau - phi0, with phi0 fitted to the steps from k = 2 on."""
+    """Largest counting error of a single window, from the count steps of the sweep.
+
+    phi0 is fitted to the steps from k = 2 on, so a lost short window shows as a late first step.
+    A negative phi0 is time that every window loses, and counts as error too.
+    """
     if len(steps) < 3:
         raise MeasureError(f"the sweep shows {len(steps)} count steps, fewer than 3")
     phi0 = float(np.mean([k * tau - window for k, window in steps[1:]]))
     errors = [abs(window - (k * tau - phi0)) for k, window in steps]
     worst = int(np.argmax(errors))
+    if -phi0 > errors[worst]:
+        return -phi0, phi0, 0
     return errors[worst], phi0, steps[worst][0]
 
 
-def edge_skew(first_rises, first_falls, second_rises, second_falls):
-    """Largest distance from an edge of one line to the nearest opposite edge of its complement."""
+def edge_skew(first_rises, first_falls, second_rises, second_falls, span):
+    """Largest distance from an edge of one line to the nearest opposite edge of its complement.
+
+    An edge whose complement never crosses in the conversion counts as the whole span, so a
+    window that reaches one line only fails the limit instead of stopping the measurement.
+    """
     worst = 0.0
     for edges, partners in ((first_rises, second_falls), (first_falls, second_rises),
                             (second_rises, first_falls), (second_falls, first_rises)):
         for edge in edges:
             if partners.size == 0:
-                raise MeasureError(f"the edge at {ns(edge)} has no complementary edge")
-            worst = max(worst, float(np.min(np.abs(partners - edge))))
+                log(f"the edge at {ns(edge)} has no complementary edge in its conversion")
+                worst = max(worst, span)
+            else:
+                worst = max(worst, float(np.min(np.abs(partners - edge))))
     return worst
 
 
@@ -573,7 +585,7 @@ def run_tdc(wave, clock, threshold, options):
         if all(window >= options.skew_window_ps * 1e-12 or window < 1e-12 for window in windows):
             start, stop = level.ck_rise, level.ck_fall
             lines = [between(edges, start, stop) for name in ("en", "enb") for edges in enable[name]]
-            skews.append(edge_skew(*lines))
+            skews.append(edge_skew(*lines, stop - start))
 
         if position > options.code_levels:
             sweep_windows.append(level.difference)
@@ -587,7 +599,7 @@ def run_tdc(wave, clock, threshold, options):
     steps = count_steps(sweep_windows, sweep_counts)
     error, phi0, worst = window_error(steps, tau)
     log("count steps: " + ", ".join(f"{k} at {window * 1e12:.1f} ps" for k, window in steps))
-    log(f"phi0 {phi0 * 1e12:.2f} ps, worst step {worst}")
+    log(f"phi0 {phi0 * 1e12:.2f} ps, worst step {worst} (0 means the loss of every window)")
     if not margins:
         raise MeasureError(f"no level within {options.margin_span_ps:g} ps has a tap transition")
     if not skews:
@@ -601,6 +613,7 @@ def run_tdc(wave, clock, threshold, options):
         ("window_error_ps", error * 1e12, 3),
         ("window_error_tau", error / tau, 4),
         ("tau_ps", tau * 1e12, 3),
+        ("phase_offset_ps", phi0 * 1e12, 3),
         ("en_skew_ps", max(skews) * 1e12, 3),
         ("en_skew_tau", max(skews) / tau, 4),
         ("mid_capture_margin_ps", min(margins) * 1e12, 3),

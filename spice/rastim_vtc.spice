@@ -1,6 +1,6 @@
 * Rastim VTC: two cores, gating and order flip-flops
 
-.subckt rastim_vtc VINP VINN CK CKD RST VBN VBP RANGE EN BOTH SL SR PULSEP PULSEN VDD VSS
+.subckt rastim_vtc VINP VINN CK CKD RST VBN VBP RANGE EN ENB BOTH SL SR PULSEP PULSEN VDD VSS
 
 * core P: F edge starved by VINP, R edge by VINN
 xfp CK VINP VBN VBP RANGE AP VDD VSS rastim_fstage
@@ -13,7 +13,7 @@ xrn CKD VINP VBN VBP RANGE BN VDD VSS rastim_rstage
 xpn AN BN PULSEN VDD VSS rastim_xnor
 
 * ring gating and order
-xgate PULSEP PULSEN CK GP GN EN BOTH VDD VSS rastim_gate
+xgate PULSEP PULSEN CK GP GN EN ENB BOTH VDD VSS rastim_gate
 xorder GP GN RST SL SR VDD VSS rastim_order
 
 .ends rastim_vtc

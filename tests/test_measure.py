@@ -1,6 +1,7 @@
 # Tests of scripts/measure.py
 
 import csv
+import math
 import os
 import re
 import subprocess
@@ -377,6 +378,209 @@ def code_past_end(folder):
     ids=lambda build: build.__name__,
 )
 def test_broken_input_fails(tmp_path, build):
+    args, message = build(tmp_path)
+    result, figures = run_measure(*args)
+    assert result.returncode == 1
+    assert result.stdout == "" and not figures
+    assert message in result.stderr
+
+
+# TDC bench
+TDC_PAIRS = [(60, 40), (-60, -40), (150, -50), (-150, 50), (200, 200), (10, -30)]
+TDC_SWEEP = [4.0 * step for step in range(36)]
+START_STATE = [stage % 2 == 1 for stage in range(13)]
+LIBERTY = """library (test) {
+  time_unit : "1ns";
+  cell ("sg13g2_dfrbp_1") {
+    pin (D) {
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          values ( \\
+            "-0.05, 0.01", \\
+            "-0.1, -0.05" \\
+          );
+        }
+        fall_constraint (CONSTRAINT_4x4) {
+          values ( "0.02, 0.04" );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          values ( "0.09, 0.01" );
+        }
+        fall_constraint (CONSTRAINT_4x4) {
+          values ( "0.1, -0.02" );
+        }
+      }
+    }
+  }
+}
+"""
+
+
+def tdc_edges(lead, trail):
+    """Pulse edges in ps after the CK rise: (rise_p, fall_p, rise_n, fall_n)."""
+    return (1300 - lead / 2, 2300 + trail / 2, 1300 + lead / 2, 2300 - trail / 2)
+
+
+def tdc_wave(path, tau=29.5, dead=0.0, phi0=0.0, codes=None, skew_rise=0.0, skew_fall=0.0,
+             both_delay=600.0, enb_inverted=True, swap=False):
+    """An ideal gated ring behind EN, with a dead zone of DEAD ps in every window."""
+    levels = [(1000, 3500, 2500, 3300)] + [tdc_edges(*pair) for pair in TDC_PAIRS]
+    levels += [tdc_edges(window, 0) for window in TDC_SWEEP]
+    periods = len(levels) + 1
+    stop = FIRST_RISE + periods * PERIOD - 0.5e-9
+    en_delay, tap_delay = 150.0, 40.0
+
+    taps = [[] for _ in range(13)]
+    enable, enable_b, both = [], [], []
+    expected = []
+    for period, (rise_p, fall_p, rise_n, fall_n) in enumerate(levels):
+        start = FIRST_RISE + period * PERIOD
+        windows = [(min(rise_p, rise_n), max(rise_p, rise_n)), (min(fall_p, fall_n), max(fall_p, fall_n))]
+        expected.append(math.floor(((rise_n - rise_p) + (fall_p - fall_n)) / tau))
+
+        # Advance the ring by the enabled time of each window, less the dead zone
+        enabled, flips = -phi0, 0
+        state = list(START_STATE)
+        for begin, end in windows:
+            length = end - begin
+            if length >= 12:
+                enable += [(start + (begin + en_delay) * PS, True), (start + (end + en_delay) * PS, False)]
+                enable_b += [(start + (begin + en_delay + skew_rise) * PS, False),
+                             (start + (end + en_delay + skew_fall) * PS, True)]
+            useful = max(0.0, length - dead)
+            while enabled + useful >= (flips + 1) * tau:
+                flips += 1
+                at = begin + dead + en_delay + (flips * tau - enabled) + tap_delay
+                stage = (flips - 1) % 13
+                state[stage] = not state[stage]
+                taps[stage].append((start + at * PS, state[stage]))
+            enabled += useful
+        both_rise = max(rise_p, rise_n) + both_delay
+        both += [(start + both_rise * PS, True), (start + max(min(fall_p, fall_n), both_rise) * PS + 100 * PS, False)]
+
+        # Reset the ring after CK falls
+        for stage in range(13):
+            taps[stage].append((start + 6000 * PS, START_STATE[stage]))
+
+    codes = expected[1:] if codes is None else codes
+    signals = {"v(ck)": clock(periods), **pulse_pair(levels, swap)}
+    signals["v(both)"] = pwl(False, both)
+    signals["v(en)"] = pwl(False, enable)
+    signals["v(enb)"] = pwl(enb_inverted, enable_b if enb_inverted else enable)
+    for stage in range(13):
+        signals[f"v(tap{stage})"] = pwl(START_STATE[stage], taps[stage])
+    signals.update(code_bits([0] + list(codes)))
+    return write_wave(path, signals, stop), expected[1:]
+
+
+def tdc_args(path, folder):
+    liberty = folder / "cell.lib"
+    liberty.write_text(LIBERTY)
+    return ["tdc", "--wave", path, "--code-levels", len(TDC_PAIRS), "--sweep-levels", len(TDC_SWEEP), "--liberty", liberty]
+
+
+def test_tdc_ideal_ring(tmp_path):
+    path, _ = tdc_wave(tmp_path / "tdc.dat")
+    figures = measure_ok(*tdc_args(path, tmp_path))
+    assert figures["code_error_lsb"] == 0
+    assert figures["tau_ps"] == pytest.approx(29.5, abs=0.01)
+    # steps at 30, 58, 90 and 118 ps on the 4 ps grid give phi0 = -1/6 ps and 4/3 ps at step 3
+    assert figures["window_error_ps"] == pytest.approx(4 / 3, abs=0.01)
+    assert figures["phase_offset_ps"] == pytest.approx(-1 / 6, abs=0.01)
+    assert figures["en_skew_ps"] == pytest.approx(0, abs=0.01)
+    # BOTH 600 ps after the later leading edge, the last tap 189 ps after it, setup 0.1 ns
+    assert figures["mid_capture_margin_ps"] == pytest.approx(311.0, abs=0.5)
+
+
+def test_tdc_dead_zone_and_late_first_step(tmp_path):
+    path, _ = tdc_wave(tmp_path / "dead.dat", dead=20.0)
+    figures = measure_ok(*tdc_args(path, tmp_path))
+    # steps at 50, 78, 110 and 138 ps: every window loses 20.17 ps
+    assert figures["window_error_ps"] == pytest.approx(20 + 1 / 6, abs=0.01)
+    assert figures["window_error_tau"] == pytest.approx((20 + 1 / 6) / 29.5, abs=0.001)
+
+
+@pytest.mark.parametrize("rise, fall", [(2.0, 5.0), (5.0, 2.0), (-5.0, 2.0)], ids=["fall", "rise", "early"])
+def test_tdc_en_skew_worst_edge(tmp_path, rise, fall):
+    path, _ = tdc_wave(tmp_path / "skew.dat", skew_rise=rise, skew_fall=fall)
+    figures = measure_ok(*tdc_args(path, tmp_path))
+    assert figures["en_skew_ps"] == pytest.approx(5.0, abs=0.05)
+
+
+def test_tdc_enb_not_inverted(tmp_path):
+    path, _ = tdc_wave(tmp_path / "same.dat", enb_inverted=False)
+    figures = measure_ok(*tdc_args(path, tmp_path))
+    assert figures["en_skew_ps"] > 30
+
+
+# The setup side is BOTH delay - 289 ps, the hold side 1097 ps - BOTH delay (pair 150, -50, hold 0.02 ns)
+@pytest.mark.parametrize("delay, margin", [(350.0, 61.0), (900.0, 197.0)], ids=["setup", "hold"])
+def test_tdc_margin_takes_worse_side(tmp_path, delay, margin):
+    path, _ = tdc_wave(tmp_path / "margin.dat", both_delay=delay)
+    figures = measure_ok(*tdc_args(path, tmp_path))
+    assert figures["mid_capture_margin_ps"] == pytest.approx(margin, abs=0.5)
+
+
+@pytest.mark.parametrize("change", [(0, 2), (3, -2), (5, 1)], ids=["first", "negative", "last"])
+def test_tdc_code_error(tmp_path, change):
+    _, expected = tdc_wave(tmp_path / "plain.dat")
+    codes = list(expected)
+    codes[change[0]] += change[1]
+    path, _ = tdc_wave(tmp_path / "codes.dat", codes=codes)
+    figures = measure_ok(*tdc_args(path, tmp_path))
+    assert figures["code_error_lsb"] == abs(change[1])
+
+
+def test_tdc_swapped_pulses_fail(tmp_path):
+    path, _ = tdc_wave(tmp_path / "swap.dat", swap=True)
+    result, figures = run_measure(*tdc_args(path, tmp_path))
+    assert result.returncode == 1 and not figures
+    assert "leading window -1500.0 ps" in result.stderr
+
+
+def test_tdc_liberty_constraints(tmp_path):
+    liberty = tmp_path / "cell.lib"
+    liberty.write_text(LIBERTY)
+    sys.path.insert(0, str(SCRIPT.parent))
+    import measure
+    setup, hold = measure.liberty_constraints(str(liberty))
+    assert setup == pytest.approx(0.1e-9)
+    assert hold == pytest.approx(0.02e-9)
+
+
+def tdc_missing_enb(folder):
+    path, _ = tdc_wave(folder / "noenb.dat")
+    drop_column(path, "v(enb)")
+    return tdc_args(path, folder), "no column enb"
+
+
+def tdc_short_sweep(folder):
+    path, _ = tdc_wave(folder / "flat.dat", dead=100.0)
+    return tdc_args(path, folder), "fewer than 3"
+
+
+def tdc_no_setup_arc(folder):
+    path, _ = tdc_wave(folder / "arc.dat")
+    args = tdc_args(path, folder)
+    (folder / "cell.lib").write_text(LIBERTY.replace("setup_rising", "recovery_rising"))
+    return args, "has no setup_rising arc"
+
+
+def tdc_no_corner(folder):
+    path, _ = tdc_wave(folder / "corner.dat")
+    args = tdc_args(path, folder)[:-2]
+    return args, "no Liberty file for corner None"
+
+
+@pytest.mark.parametrize("build", [tdc_missing_enb, tdc_short_sweep, tdc_no_setup_arc, tdc_no_corner],
+                         ids=lambda build: build.__name__)
+def test_tdc_broken_input_fails(tmp_path, build):
     args, message = build(tmp_path)
     result, figures = run_measure(*args)
     assert result.returncode == 1

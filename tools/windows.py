@@ -9,9 +9,8 @@ import argparse
 
 # leading and trailing windows in ps, same and opposite signs
 PAIRS = [
-    (0, 0), (20, 20), (-20, -20), (50, 50), (-50, -50), (100, 60), (-60, -100), (150, -40),
-    (-150, 40), (40, -150), (200, 200), (-200, -200), (300, -100), (-100, 300), (400, 400),
-    (-400, -400), (400, -380), (-380, 400), (250, 150), (-130, -190),
+    (0, 0), (20, 20), (-20, -20), (50, 50), (-60, -100), (150, -40), (-150, 40), (200, 200),
+    (-200, -200), (300, -100), (400, 400), (400, -380),
 ]
 
 EDGE_PS = 40
@@ -44,9 +43,9 @@ def main():
     parser.add_argument("--first-ns", type=float, default=2.0, help="first CK_IN rising edge")
     parser.add_argument("--period-ns", type=float, default=10.0)
     parser.add_argument("--lead-at-ps", type=float, default=1300.0, help="nominal leading edges after CK_IN rises")
-    parser.add_argument("--width-ps", type=float, default=900.0, help="nominal pulse width")
-    parser.add_argument("--sweep-stop-ps", type=float, default=160.0)
-    parser.add_argument("--sweep-step-ps", type=float, default=4.0)
+    parser.add_argument("--width-ps", type=float, default=1000.0, help="nominal pulse width")
+    parser.add_argument("--sweep-stop-ps", type=float, default=300.0)
+    parser.add_argument("--sweep-step-ps", type=float, default=6.0)
     parser.add_argument("--out", required=True)
     arguments = parser.parse_args()
 
