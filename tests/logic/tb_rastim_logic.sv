@@ -6,7 +6,7 @@ module tb_rastim_logic;
 
     localparam real TAU         = 34.0;
     localparam real TAP_DELAY   = 20.0;
-    localparam real BOTH_DELAY  = 90.0;
+    localparam real BOTH_DELAY  = 600.0;
     localparam real SIGN_DELAY  = 300.0;
     localparam real RST_DELAY   = 1400.0;
     localparam real CHECK_DELAY = 100.0;
