@@ -547,10 +547,15 @@ def run_tdc(wave, clock, threshold, options):
     enable = {name: (crossings(wave.time, wave.column(name), threshold, True),
                      crossings(wave.time, wave.column(name), threshold, False)) for name in ("en", "enb")}
 
-    # Measure the stage delay in the long leading window of level 0
+    # Measure the stage delay while EN is high in the long leading window of level 0
     first = levels[0]
-    tau = stage_delay(tap_edges, min(first.rise_p, first.rise_n), max(first.rise_p, first.rise_n))
-    log(f"tau {tau * 1e12:.3f} ps from level 0 (leading window {first.lead * 1e12:.1f} ps)")
+    en_rises, en_falls = enable["en"]
+    begin = first_between(en_rises, min(first.rise_p, first.rise_n), first.ck_fall)
+    end = first_between(en_falls, begin, first.ck_fall) if begin is not None else None
+    if end is None:
+        raise MeasureError(f"level 0: EN does not rise and fall in the leading window (leading window {first.lead * 1e12:.1f} ps)")
+    tau = stage_delay(tap_edges, begin, end)
+    log(f"tau {tau * 1e12:.3f} ps from level 0 (leading window {first.lead * 1e12:.1f} ps, EN high for {(end - begin) * 1e12:.1f} ps)")
 
     extra = []
     margins = []
