@@ -15,7 +15,10 @@ module rastim_logic (
     localparam logic [12:0] START = 13'b0_1010_1010_1010;
     localparam int LAP = 26;
 
-    // A count lies between -2 and 205, so every sum below fits in 10 bits
+    // The gating stretches every window by STRETCH ring stage delays, so each window's count loses it here
+    localparam int STRETCH = 2;
+
+    // A count lies between -6 and 205, so every sum below fits in 10 bits
     typedef logic signed [9:0] count_t;
 
     // Convert a captured ring state into a count
@@ -121,13 +124,15 @@ module rastim_logic (
         end
 
     // Signed sum
-    // T = s_L*N_L + s_R*(N_T - N_L) is s_R*N_T when the signs agree and s_R*(N_T - 2*N_L) when
-    // they differ. For a negative s_R, the negation and the mid-riser offset fold into an inversion.
+    // T = s_L*(N_L - m) + s_R*(N_T - N_L - m) is s_R*(N_T - 2m) when the signs agree and
+    // s_R*(N_T - 2m - 2*(N_L - m)) when they differ. For a negative s_R, the negation and the
+    // mid-riser offset fold into an inversion. Without BOTH the pulses did not overlap, so the
+    // whole count is taken as the leading window.
     count_t total, lead, span, sum, scaled;
     logic [5:0] next_code;
 
-    assign total  = ring_count(end_flips, end_rise, end_fall);
-    assign lead   = lead_seen ? ring_count(lead_flips, lead_rise, lead_fall) : total;
+    assign total  = ring_count(end_flips, end_rise, end_fall) - count_t'(2 * STRETCH);
+    assign lead   = lead_seen ? ring_count(lead_flips, lead_rise, lead_fall) - count_t'(STRETCH) : total;
     assign span   = lead_sign == trail_sign ? total : total - (lead <<< 1);
     assign sum    = trail_sign ? span - count_t'(!lead_sign) : ~span + count_t'(lead_sign);
     assign scaled = range ? sum >>> 1 : sum;

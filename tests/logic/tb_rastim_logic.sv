@@ -5,6 +5,7 @@
 module tb_rastim_logic;
 
     localparam real TAU         = 34.0;
+    localparam int  STRETCH     = 2;
     localparam real TAP_DELAY   = 20.0;
     localparam real BOTH_DELAY  = 600.0;
     localparam real SIGN_DELAY  = 300.0;
@@ -22,13 +23,25 @@ module tb_rastim_logic;
     logic [5:0]  code;
 
     logic pulse_p, pulse_n, enable;
+    logic gated_p, gated_n, delayed_p, delayed_n;
 
     rastim_logic dut (
         .tap(tap), .sl(sl), .sr(sr), .both(both), .ck(ck), .rst(rst),
         .range(range), .reset_b(reset_b), .code(code)
     );
 
-    assign enable = (pulse_p ^ pulse_n) & ck;
+    // Stretched gating
+    // Each CK-gated pulse is paired with a copy delayed by STRETCH stage delays, and every window
+    // of EN runs from its first edge to the delayed copy of its second, as in the gating cell.
+    // The copy lags by a further 0.01 ps so that a zero window never ends on a stage transition.
+    assign gated_p = pulse_p & ck;
+    assign gated_n = pulse_n & ck;
+
+    always @(gated_p) delayed_p <= #(STRETCH * TAU + 0.01) gated_p;
+    always @(gated_n) delayed_n <= #(STRETCH * TAU + 0.01) gated_n;
+
+    assign enable = ((gated_p | delayed_p) & (~gated_n | ~delayed_n))
+                  | ((~gated_p | ~delayed_p) & (gated_n | delayed_n));
     assign #(BOTH_DELAY) both = pulse_p & pulse_n & ck;
 
     // Behavioural ring
