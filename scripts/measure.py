@@ -482,53 +482,49 @@ def stage_delay(edges, start, stop, skip=4):
 
 
 def count_steps(windows, counts):
-    """Window at which the count first reaches k and stays there, for k = 1, 2, ..., as the midpoint of the sweep steps."""
+    """Window at which the count first reaches k and stays there, as the midpoint of the sweep steps.
+
+    Only counts that the sweep crosses are steps: those that every window reaches already, or
+    that none reaches, have no place in the sweep.
+    """
     order = np.argsort(windows)
     windows = np.asarray(windows, dtype=float)[order]
     counts = np.asarray(counts)[order]
     steps = []
-    for k in range(1, int(counts.max()) + 1):
-        below = np.flatnonzero(counts < k)
-        if below.size == 0:
-            steps.append((k, float(windows[0])))
-        elif below[-1] < windows.size - 1:
-            last = below[-1]
+    for k in range(int(counts.min()) + 1, int(counts.max()) + 1):
+        last = np.flatnonzero(counts < k)[-1]
+        if last < windows.size - 1:
             steps.append((k, float(windows[last] + windows[last + 1]) / 2))
     return steps
 
 
-def window_error(steps, tau):
-    """Largest counting error of a single window, from the count steps of the sweep.
+def window_error(steps, tau, stretch):
+    """Largest distance of a count step from its ideal place, and the fitted offset of the steps.
 
-    phi0 is fitted to the steps from k = 2 on, so a lost short window shows as a late first step.
-    A negative phi0 is time that every window loses, and counts as error too.
+    Each sweep conversion holds two windows, each stretched by STRETCH stage delays, so count k is
+    ideally reached at a window of (k - 2 * STRETCH) * tau. The offset is the mean of k * tau less
+    the step, which is 2 * STRETCH * tau plus twice the stretch error of one window.
     """
     if len(steps) < 3:
         raise MeasureError(f"the sweep shows {len(steps)} count steps, fewer than 3")
-    phi0 = float(np.mean([k * tau - window for k, window in steps[1:]]))
-    errors = [abs(window - (k * tau - phi0)) for k, window in steps]
-    worst = int(np.argmax(errors))
-    if -phi0 > errors[worst]:
-        return -phi0, phi0, 0
-    return errors[worst], phi0, steps[worst][0]
+    errors = [window - (k - 2 * stretch) * tau for k, window in steps]
+    worst = int(np.argmax(np.abs(errors)))
+    offset = float(np.mean([k * tau - window for k, window in steps]))
+    return abs(errors[worst]), offset, steps[worst][0]
 
 
-def edge_skew(first_rises, first_falls, second_rises, second_falls, span):
-    """Largest distance from an edge of one line to the nearest opposite edge of its complement.
+def paired_skew(en_rises, en_falls, enb_rises, enb_falls):
+    """Largest skew between each EN edge and the opposite ENB edge of the same window, and the unpaired edges.
 
-    An edge whose complement never crosses in the conversion counts as the whole span, so a
-    window that reaches one line only fails the limit instead of stopping the measurement.
+    The edges of one conversion are paired in order: EN rising with ENB falling, EN falling with
+    ENB rising. When the two lines have different numbers of edges, a window moved one line
+    alone, so the conversion's edges count as unpaired and give no skew.
     """
-    worst = 0.0
-    for edges, partners in ((first_rises, second_falls), (first_falls, second_rises),
-                            (second_rises, first_falls), (second_falls, first_rises)):
-        for edge in edges:
-            if partners.size == 0:
-                log(f"the edge at {ns(edge)} has no complementary edge in its conversion")
-                worst = max(worst, span)
-            else:
-                worst = max(worst, float(np.min(np.abs(partners - edge))))
-    return worst
+    if en_rises.size != enb_falls.size or en_falls.size != enb_rises.size:
+        unpaired = abs(int(en_rises.size) - int(enb_falls.size)) + abs(int(en_falls.size) - int(enb_rises.size))
+        return None, unpaired
+    skews = np.concatenate([np.abs(en_rises - enb_falls), np.abs(en_falls - enb_rises)])
+    return (float(skews.max()) if skews.size else None), 0
 
 
 def run_tdc(wave, clock, threshold, options):
@@ -560,6 +556,7 @@ def run_tdc(wave, clock, threshold, options):
     extra = []
     margins = []
     skews = []
+    unpaired = 0
     sweep_windows = []
     sweep_counts = []
     for position, level in enumerate(levels[1:], 1):
@@ -585,12 +582,16 @@ def run_tdc(wave, clock, threshold, options):
                 margins.append(trail_edges[0] - both - hold)
                 row["hold_ps"] = f"{(trail_edges[0] - both - hold) * 1e12:.1f}"
 
-        # Take the EN and ENB edges of windows of 10 ps and more
-        windows = [abs(level.lead), abs(level.trail)]
-        if all(window >= options.skew_window_ps * 1e-12 or window < 1e-12 for window in windows):
-            start, stop = level.ck_rise, level.ck_fall
-            lines = [between(edges, start, stop) for name in ("en", "enb") for edges in enable[name]]
-            skews.append(edge_skew(*lines, stop - start))
+        # Pair the EN and ENB edges of each window, up to the next CK rise because a window
+        # that CK ends is stretched past CK falling
+        start, stop = level.ck_rise, 2 * level.ck_fall - level.ck_rise
+        skew, missing = paired_skew(*[between(edges, start, stop) for name in ("en", "enb") for edges in enable[name]])
+        if missing:
+            log(f"level {level.index}: {missing} EN or ENB edges without a partner on the other line")
+            unpaired += missing
+        elif skew is not None:
+            skews.append(skew)
+            row["skew_ps"] = f"{skew * 1e12:.1f}"
 
         if position > options.code_levels:
             sweep_windows.append(level.difference)
@@ -602,25 +603,29 @@ def run_tdc(wave, clock, threshold, options):
     # Compare the codes with the quantised windows
     code_error = max(abs(row["code"] - row["expected"]) for row in extra)
     steps = count_steps(sweep_windows, sweep_counts)
-    error, phi0, worst = window_error(steps, tau)
+    error, offset, worst = window_error(steps, tau, options.stretch)
+    stretch_error = offset / 2 - options.stretch * tau
     log("count steps: " + ", ".join(f"{k} at {window * 1e12:.1f} ps" for k, window in steps))
-    log(f"phi0 {phi0 * 1e12:.2f} ps, worst step {worst} (0 means the loss of every window)")
+    log(f"offset {offset * 1e12:.2f} ps against {2 * options.stretch} stage delays, worst step {worst}")
     if not margins:
         raise MeasureError(f"no level within {options.margin_span_ps:g} ps has a tap transition")
     if not skews:
-        raise MeasureError("no level has windows long enough for the EN skew")
+        raise MeasureError("no level has EN and ENB edges in pairs")
     log_levels(levels[1:], [{key: value for key, value in row.items()} for row in extra])
     if options.table:
         write_table(options.table, levels[1:], [{key: row.get(key, "") for key in
-                    ("code", "expected", "flips", "setup_ps", "hold_ps")} for row in extra])
+                    ("code", "expected", "flips", "setup_ps", "hold_ps", "skew_ps")} for row in extra])
     return [
         ("code_error_lsb", code_error, 0),
         ("window_error_ps", error * 1e12, 3),
         ("window_error_tau", error / tau, 4),
         ("tau_ps", tau * 1e12, 3),
-        ("phase_offset_ps", phi0 * 1e12, 3),
+        ("phase_offset_ps", offset * 1e12, 3),
+        ("stretch_error_ps", stretch_error * 1e12, 3),
+        ("stretch_error_tau", stretch_error / tau, 4),
         ("en_skew_ps", max(skews) * 1e12, 3),
         ("en_skew_tau", max(skews) / tau, 4),
+        ("en_unpaired_edges", unpaired, 0),
         ("mid_capture_margin_ps", min(margins) * 1e12, 3),
     ]
 
@@ -702,8 +707,8 @@ def parse(argv):
                      help="Liberty file for the flip-flop timing (default: the one of $SIGNOFF_CORNER)")
     tdc.add_argument("--margin-span-ps", type=positive, default=200.0,
                      help="largest |a + b| whose mid-capture margin is taken (default 200)")
-    tdc.add_argument("--skew-window-ps", type=positive, default=10.0,
-                     help="shortest window whose EN and ENB edges are compared (default 10)")
+    tdc.add_argument("--stretch", type=count, default=2,
+                     help="stage delays by which the gating stretches every window (default 2)")
     tdc.add_argument("--latency", type=int, default=1, help="periods from conversion to code (default 1)")
     tdc.add_argument("--sample", type=fraction, default=0.75,
                      help="fraction of the reading period where the bits are read (default 0.75)")

@@ -428,8 +428,9 @@ def tdc_edges(lead, trail):
 
 
 def tdc_wave(path, tau=29.5, dead=0.0, phi0=0.0, codes=None, skew_rise=0.0, skew_fall=0.0,
-             both_delay=600.0, enb_inverted=True, swap=False):
-    """An ideal gated ring behind EN, with a dead zone of DEAD ps in every window."""
+             both_delay=600.0, enb_inverted=True, swap=False, stretch_error=0.0, one_line=None):
+    """An ideal gated ring behind EN, which stretches every window by two stage delays and
+    STRETCH_ERROR ps, with a dead zone of DEAD ps in every window. Level ONE_LINE moves EN alone."""
     levels = [(1000, 3500, 2500, 3300)] + [tdc_edges(*pair) for pair in TDC_PAIRS]
     levels += [tdc_edges(window, 0) for window in TDC_SWEEP]
     periods = len(levels) + 1
@@ -444,16 +445,17 @@ def tdc_wave(path, tau=29.5, dead=0.0, phi0=0.0, codes=None, skew_rise=0.0, skew
         windows = [(min(rise_p, rise_n), max(rise_p, rise_n)), (min(fall_p, fall_n), max(fall_p, fall_n))]
         expected.append(math.floor(((rise_n - rise_p) + (fall_p - fall_n)) / tau))
 
-        # Advance the ring by the enabled time of each window, less the dead zone
+        # Advance the ring by the stretched time of each window, less the dead zone
         enabled, flips = -phi0, 0
         state = list(START_STATE)
+        stretch = 2 * tau + stretch_error
         for begin, end in windows:
             length = end - begin
-            if length >= 12:
-                enable += [(start + (begin + en_delay) * PS, True), (start + (end + en_delay) * PS, False)]
+            enable += [(start + (begin + en_delay) * PS, True), (start + (end + stretch + en_delay) * PS, False)]
+            if period != one_line:
                 enable_b += [(start + (begin + en_delay + skew_rise) * PS, False),
-                             (start + (end + en_delay + skew_fall) * PS, True)]
-            useful = max(0.0, length - dead)
+                             (start + (end + stretch + en_delay + skew_fall) * PS, True)]
+            useful = max(0.0, length + stretch - dead)
             while enabled + useful >= (flips + 1) * tau:
                 flips += 1
                 at = begin + dead + en_delay + (flips * tau - enabled) + tap_delay
@@ -490,20 +492,33 @@ def test_tdc_ideal_ring(tmp_path):
     figures = measure_ok(*tdc_args(path, tmp_path))
     assert figures["code_error_lsb"] == 0
     assert figures["tau_ps"] == pytest.approx(29.5, abs=0.01)
-    # steps at 30, 58, 90 and 118 ps on the 4 ps grid give phi0 = -1/6 ps and 4/3 ps at step 3
-    assert figures["window_error_ps"] == pytest.approx(4 / 3, abs=0.01)
-    assert figures["phase_offset_ps"] == pytest.approx(-1 / 6, abs=0.01)
+    # counts 5 to 8 step at 30, 58, 90 and 118 ps on the 4 ps grid, against 29.5, 59, 88.5 and 118
+    assert figures["window_error_ps"] == pytest.approx(1.5, abs=0.01)
+    assert figures["phase_offset_ps"] == pytest.approx(117.75, abs=0.01)
+    assert figures["stretch_error_ps"] == pytest.approx(-0.125, abs=0.01)
     assert figures["en_skew_ps"] == pytest.approx(0, abs=0.01)
-    # BOTH 600 ps after the later leading edge, the last tap 189 ps after it, setup 0.1 ns
-    assert figures["mid_capture_margin_ps"] == pytest.approx(311.0, abs=0.5)
+    assert figures["en_unpaired_edges"] == 0
+    # BOTH 600 ps after the later leading edge, the last tap of a zero window 249 ps after it, setup 0.1 ns
+    assert figures["mid_capture_margin_ps"] == pytest.approx(251.0, abs=0.5)
 
 
-def test_tdc_dead_zone_and_late_first_step(tmp_path):
-    path, _ = tdc_wave(tmp_path / "dead.dat", dead=20.0)
+def test_tdc_dead_zone(tmp_path):
+    path, _ = tdc_wave(tmp_path / "dead.dat", dead=21.0)
     figures = measure_ok(*tdc_args(path, tmp_path))
-    # steps at 50, 78, 110 and 138 ps: every window loses 20.17 ps
-    assert figures["window_error_ps"] == pytest.approx(20 + 1 / 6, abs=0.01)
-    assert figures["window_error_tau"] == pytest.approx((20 + 1 / 6) / 29.5, abs=0.001)
+    # both windows lose 21 ps, so the steps sit 42 ps late, within half the 4 ps grid
+    assert figures["window_error_ps"] == pytest.approx(43.5, abs=0.01)
+    assert figures["window_error_tau"] == pytest.approx(43.5 / 29.5, abs=0.001)
+    assert figures["stretch_error_ps"] == pytest.approx(-21.05, abs=0.01)
+
+
+# A stretch 6 ps long puts counts 5 to 9 at 18, 46, 78, 106 and 134 ps, and one 6.25 ps short puts
+# counts 4 to 8 at 14, 42, 70, 102 and 130 ps
+@pytest.mark.parametrize("error, window, offset", [(6.0, 13.5, 6.05), (-6.25, 14.0, -6.3)], ids=["long", "short"])
+def test_tdc_stretch_error(tmp_path, error, window, offset):
+    path, _ = tdc_wave(tmp_path / "stretch.dat", stretch_error=error)
+    figures = measure_ok(*tdc_args(path, tmp_path))
+    assert figures["window_error_ps"] == pytest.approx(window, abs=0.01)
+    assert figures["stretch_error_ps"] == pytest.approx(offset, abs=0.01)
 
 
 @pytest.mark.parametrize("rise, fall", [(2.0, 5.0), (5.0, 2.0), (-5.0, 2.0)], ids=["fall", "rise", "early"])
@@ -516,11 +531,18 @@ def test_tdc_en_skew_worst_edge(tmp_path, rise, fall):
 def test_tdc_enb_not_inverted(tmp_path):
     path, _ = tdc_wave(tmp_path / "same.dat", enb_inverted=False)
     figures = measure_ok(*tdc_args(path, tmp_path))
-    assert figures["en_skew_ps"] > 30
+    assert figures["en_skew_ps"] > 59
 
 
-# The setup side is BOTH delay - 289 ps, the hold side 1097 ps - BOTH delay (pair 150, -50, hold 0.02 ns)
-@pytest.mark.parametrize("delay, margin", [(350.0, 61.0), (900.0, 197.0)], ids=["setup", "hold"])
+def test_tdc_window_on_one_line(tmp_path):
+    path, _ = tdc_wave(tmp_path / "one.dat", skew_fall=3.0, one_line=3)
+    figures = measure_ok(*tdc_args(path, tmp_path))
+    assert figures["en_unpaired_edges"] == 4
+    assert figures["en_skew_ps"] == pytest.approx(3.0, abs=0.05)
+
+
+# The setup side is BOTH delay - 349 ps, the hold side 1097 ps - BOTH delay (pair 150, -50, hold 0.02 ns)
+@pytest.mark.parametrize("delay, margin", [(400.0, 51.0), (900.0, 197.0)], ids=["setup", "hold"])
 def test_tdc_margin_takes_worse_side(tmp_path, delay, margin):
     path, _ = tdc_wave(tmp_path / "margin.dat", both_delay=delay)
     figures = measure_ok(*tdc_args(path, tmp_path))
@@ -561,7 +583,7 @@ def tdc_missing_enb(folder):
 
 
 def tdc_short_sweep(folder):
-    path, _ = tdc_wave(folder / "flat.dat", dead=100.0)
+    path, _ = tdc_wave(folder / "flat.dat", dead=140.0)
     return tdc_args(path, folder), "fewer than 3"
 
 
