@@ -9,6 +9,11 @@ Rastim tdc: gating, order flip-flops, ring and logic driven by set pulse windows
 
 .param period=10n
 
+* Centre the pulse pairs on the VTC's own width at this corner, so that BOTH lasts as long as in
+* the converter: the narrowest pulse of lin100 plus half of its full-scale D (870 + 395 ps at tt,
+* 1464 + 426 ps at ss_cold, 580 + 380 ps at ff_hot). The corners differ in supply alone.
+.param pulse_width={vdd < 1.14 ? 1890p : vdd > 1.26 ? 960p : 1265p}
+
 * logic as Icarus co-simulation, see benches/logic_cosim.spice
 .model logic_sim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/rastim_logic.vvp"] delay=1e-12
 
@@ -52,6 +57,9 @@ ccode5 code5 0 5f
 
 * bias guess for the operating point
 .nodeset v(iref)=0.89 v(vbn)=0.69 v(vbp)=0.41 v(xbias.vbpc)=0.21
+
+* idle gating state, without which the operating point fails at ss_cold
+.nodeset v(en)=0 v(enb)={vdd} v(both)=0 v(xgate.x1)={vdd} v(xgate.x2)=0 v(xgate.x3)=0 v(xgate.x4)={vdd}
 
 .control
 set wr_singlescale
