@@ -4,7 +4,7 @@ CELLS := bias clock fstage rstage xnor gate order ring
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(CELLS:%=xschem/rastim_%.sch)
 NETLISTS := $(CELLS:%=build/spice/rastim_%.spice)
-STIMULI := lin100 lin25 cmshift chain chain25 zerocross power vtc
+STIMULI := lin100 lin25 cmshift chain chain25 zerocross power vtc tdc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all schematics netlists stimuli logic cosim layout layout-png test test-measure test-logic signoff check staircase crossed clean
@@ -81,6 +81,11 @@ build/stimulus/zerocross.inc: tools/stair.py Makefile
 build/stimulus/power.inc: tools/stair.py Makefile
 	@mkdir -p build/stimulus
 	python3 tools/stair.py --levels 2 --start-mv -300 --stop-mv 300 --period-ns 10 --out $@
+
+# pulse pairs of set windows for the TDC bench
+build/stimulus/tdc.inc: tools/windows.py Makefile
+	@mkdir -p build/stimulus
+	python3 tools/windows.py --out $@
 
 # the main job: whole converter at typical over a +-300 mV staircase
 # print the table even when a row misses, then return the run's status
