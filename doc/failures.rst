@@ -199,3 +199,42 @@ With the switching input at the top of a series pair, windows that started with 
 Delayed phases from weak drivers let EN couple back and made the stretch grow with the window, so the delayed copy starts from the common node through a slow first stage and a full-size driver.
 
 Cause of the remaining error: the inverter-made stretch adds 61 to 77 ps to every window and does not scale with the stage delay, and nothing in the logic takes it back, so a pair of same-sign windows reads about two stretches too much.
+
+Stretch of two stage delays, taken back by the logic
+----------------------------------------------------
+
+A second repair stretched each of the four gated phases to the fall of a copy delayed through two replica ring stages (the ring's own stage with its switches held on), formed EN as an OAI22 and ENB as an AOI22 of the stretched phases, and let the logic take two counts back from each window.
+At typical the stretch came within 4.8 ps (0.09 stage delays) of two stage delays, but the TDC still read a code error of 2 LSB at tt, ss_cold and ff_hot, a window error of 0.38, 1.34 and 0.56 stage delays, a paired EN-to-ENB skew of 0.7 to 1.0 stage delays, and a negative setup margin at the mid capture at every corner.
+The gating cell grew from about 110 to 228 devices, which made ``lin100`` four times slower and the TDC bench 17 minutes a corner.
+
+Cause: the complement phase through the transmission gate was 43 ps late at the pulse's rise and 28 ps early at its fall, so EN and ENB of one window differed by up to 90 ps.
+At ss_cold stage 0 finished its first transition after reset about 1 ns late, a lag that does not scale with the stage delay.
+Stages frozen halfway resolved up to 530 ps after ENB opened, so no BOTH delay that keeps the hold margin clears the setup margin.
+
+Fix: not taken.
+The converter keeps the first landing's gating and ring, and the TDC rows stand on the pending list with their figures.
+A gating whose two lines come from one differential gate, and a ring whose frozen stages hold a rail, are the next candidates.
+
+Floating replica ring at the operating point
+--------------------------------------------
+
+The whole-chain bench lost its operating point at ss_cold once it started from an operating point instead of a supply ramp.
+
+Cause: the free-running replica ring that gave the stage delay had its reset tied low and its EN low, so every stage floated at the operating point.
+
+Fix: the replica got a reset pulse before its EN, and later went away, because the benches now take the stage delay from the tap transitions of one of their own long windows.
+
+Drawn starved nodes
+-------------------
+
+The first drawing of the core routed every net on Metal3 tracks joined by Metal4 risers.
+Each starved node carried 10.2 to 10.5 fF of wiring against an estimate of 2.3 fF, and each range node 5.0 to 5.9 fF against 1.1 fF.
+The extracted ``lin100`` read 4.49 ps/mV at tt and 3.56% at ss_cold, lost a pulse at ff_hot, and left 209 ps of end margin at ss_cold.
+With every coupling between signal nets moved to ground, the same ss_cold deck read 1.55%, so the couplings onto the starved and range nodes were the cause.
+
+Fix: each starved node lives in an island with the devices on it and its loads, on Metal1 under the devices, and the devices gated by it take their outputs up, away from it.
+TAIL, which a dump device holds, is the only net that reaches the island from the matched rows.
+A first island cut put the islands at the very top and bottom, and TAIL then ran long risers beside BOTH and B, which kicked the R edge of core N by 356 ps; the islands moved next to the matched rows.
+The first drawing of the self-timed stages left the latch in the core rows, where the starved node is never wired, and LVS found its drain floating; the latch, the NOR and the dump gate moved into the island.
+Switching risers that crossed the starved node were cleared by ordering the PMOS devices on it last, which left a 6.5 um corridor at the axis without widening the block.
+The extracted ``lin100`` of the self-timed stages now reads 0.30% and 3.05 ps/mV at tt.
