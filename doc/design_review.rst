@@ -100,13 +100,12 @@ Findings R1 to R10 come from that review, and C1 to C5 from the check of the rev
    * - R1
      - The ring loses short windows: below about 78 ps at tt nothing is counted, so the transfer has a dead band near zero input.
      - high
-     - Per-stage rail switches driven straight from one gate each, and windows stretched so that none is a runt (see the TDC entries of the design failures).
-       The stretch is not yet taken back exactly, so the row stays open.
+     - Open. Two repairs were built and measured (per-stage switches driven straight from one gate each, then windows stretched by two replica stage delays that the logic takes back), and neither met the rows, so the first landing's gating stays (see the TDC entries of the design failures).
      - ``tdc`` (project rows ``tdc_code_error`` and ``tdc_window_error``), ``chain_typical``, ``chain_corners`` and ``zero_cross_code_error``.
    * - R2
      - The mid capture samples the taps before they settle, and the co-simulated logic cannot see a setup miss.
      - high
-     - BOTH reaches the logic through a delay chain timed after the taps settle.
+     - Open. Stages frozen halfway resolve up to 530 ps late, so no delay of BOTH that keeps the hold margin clears the setup margin.
      - ``tdc`` prints ``mid_capture_margin_ps`` from the analog waveforms with the Liberty setup and hold of the corner (project row ``mid_capture_margin``).
    * - R3
      - The code span moves with the corner, from about +-25 codes at ff_hot to +-12 at ss_cold.
@@ -154,7 +153,7 @@ Findings R1 to R10 come from that review, and C1 to C5 from the check of the rev
    * - C1
      - EN and ENB inherit the skew between a pulse and its complement.
      - high
-     - The true and complement phases come from one light node, through an inverter and a transmission gate, and are buffered alike.
+     - Open. Phases split at one light node by an inverter and a transmission gate still left EN and ENB of one window up to 90 ps apart.
      - ``tdc`` (``tdc_en_skew``).
    * - C2
      - Shared rail switches let the ring run on after EN falls.
