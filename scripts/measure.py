@@ -269,8 +269,11 @@ def tap_tau(wave, clock, threshold, options):
 
     # Keep the spacings inside each run, an even number of them, so that unequal rise and
     # fall delays average out, and drop the gaps between the windows
+    # A run alternates the rise and fall delays of the tap buffers, so judge gaps against the
+    # median of neighbouring pairs; two windows lie at least a narrowest pulse apart.
     spacing = np.diff(times)
-    gap = spacing >= 1.8 * np.median(spacing)
+    pairs = (spacing[:-1] + spacing[1:]) / 2 if spacing.size > 1 else spacing
+    gap = spacing >= 2.5 * np.median(pairs)
     inside = []
     run = []
     for value, is_gap in zip(spacing, gap):
@@ -281,7 +284,7 @@ def tap_tau(wave, clock, threshold, options):
             run.append(value)
     inside.extend(run[:len(run) // 2 * 2])
     inside = np.array(inside)
-    if inside.size < 6:
+    if inside.size < 4:
         raise MeasureError(f"{wave.path}: {inside.size} stage spacings inside the gated runs, too few for the stage delay")
     log(f"stage delay from {inside.size} tap spacings in the CK period at {ns(start)}")
     return float(inside.mean())
