@@ -24,11 +24,39 @@ The P pulse is Δ + Tr_P − Tf_P wide, the N pulse Δ + Tr_N − Tf_N, and the 
 
 ## Results
 
-The table holds the figures of the clean-clone run of `.ci/run` at commit COMMIT_CI (`signoff run signoff/rastim.toml`, schematic: xschem leaf cells with estimated wire loads and junction areas, SPICE above them, logic co-simulated unless stated).
+The table holds the figures of the clean-clone run of `.ci/run` at commit 4f7c65e (`signoff run signoff/rastim.toml`, schematic: xschem leaf cells with estimated wire loads and junction areas, SPICE above them, logic co-simulated unless stated).
 The margin is the distance of the worst corner from the limit, as a share of the limit.
 Rows that are not met are listed in `signoff/pending`, which CI prints.
 
-RESULTS_TABLE
+| row | limit | tt | ss_cold | ff_hot | margin at the worst corner |
+|---|---|---|---|---|---|
+| linearity over +-300 mV, 100 MS/s | at most 3% | 0.41% | 0.95% | 0.18% | 68% |
+| linearity over +-400 mV, 25 MS/s | at most 4% | 0.99% | 1.48% | 0.52% | 63% |
+| sensitivity, 100 MS/s | at least 1.5 ps/mV | 2.80 | 2.50 | 2.89 | 67% |
+| sensitivity, 25 MS/s | at least 1.5 ps/mV | 3.94 | 3.83 | 3.81 | 154% |
+| offset sigma, narrow / wide (30 samples each) | at most 40 ps | 20.4 / 22.5 ps | | | 44% |
+| CM shift sigma, 0.8 V to 0.9 V (30 samples) | at most 15 ps | 1.7 ps | | | 89% |
+| power at 100 MS/s (logic as standard cells) | at most 0.8 mW | 1.108 mW | | | unmet |
+| whole-chain code error over +-300 mV | at most 1 LSB | 3 LSB | | | unmet |
+| non-rising steps of that staircase | 0 | 1 | 9 | 1 | unmet |
+| ring period at -20 C / 100 C | at least 400 ps | 1110 / 1152 ps | 1786 / 1783 ps | 753 / 806 ps | 88% |
+| narrowest pulse (project row) | at least 150 ps | 508 ps | 1030 ps | 284 ps | 89% |
+| end margin before CK falls (project row) | at least 500 ps | 1874 ps | 1201 ps | 2002 ps | 140% |
+| zero-crossing code error, +-24 mV in 2 mV steps (project row) | at most 1 LSB | 1 | 0 | 2 | unmet |
+| the same under mismatch, 5 samples at tt (project row) | at most 1 LSB | 1, 1, 1, 2, 1 | | | unmet |
+| half code span over +-300 mV (project row) | 20 to 30 codes | 19.5 | 7.5 | 29.5 | unmet |
+| whole-chain code error over +-400 mV, 25 MS/s (project row) | at most 1 LSB | 1 | 2 | 1 | unmet |
+| levels that clip at 25 MS/s (project row) | 0 | 0 | 0 | 0 | met |
+| half code span over +-400 mV (project row) | 18 to 30 codes | 18.5 | 11.5 | 25.5 | unmet |
+| TDC code error over set pulse pairs (project row) | at most 1 LSB | 3 | 4 | 4 | unmet |
+| TDC window error (project row) | at most 0.25 stage delays | 2.48 | 1.50 | 2.95 | unmet |
+| skew between the two switch lines (project row) | at most 0.125 stage delays | 0.62 | 0.64 | 1.06 | unmet |
+| mid-capture margin (project row) | at least 0 ps | -474 ps | -965 ps | -273 ps | unmet |
+| time to the first settled code after a supply ramp (project row) | at most 150 ns | 70 ns | 50 ns | 100 ns | 33% |
+
+The model, logic-bench and flow rows are not built yet.
+The two ss_cold figures of the whole-chain staircase and the zero-crossing bench (9 steps, 7.5 codes, 0 LSB) come from the same run's waveforms, measured again after the stage-delay measurement was mended, because at ss_cold it found too few tap spacings in that run and gave no value.
+At tt the chain's D agrees with that of `lin100` within 1.1 ps at every level.
 
 The drawn core is not in these figures yet (see the section on the drawn core below).
 The transfer benches also ran once at ten crossed corners of supply, temperature, process and passives (`make crossed`, `tests/crossed/rastim_crossed.toml`, the `signoff sim` runs of this session), and every row held:
@@ -51,7 +79,7 @@ The narrowest pulse comes closest to its 150 ps limit at the fast process with t
 
 ### Start-up and power
 
-From a 10 ns supply ramp with no preset node, the first code that stays within 1 LSB of the settled code arrives STARTUP (`startup`, +150 mV input).
+From a 10 ns supply ramp with no preset node, the first code that stays within 1 LSB of the settled code arrives after 70 ns at tt, 50 ns at ss_cold and 100 ns at ff_hot (`startup`, +150 mV input, in the clean-clone run).
 The bias generator charges more than 1 pF of gates from the 20 uA reference, and the codes settle with a time constant of about 20 ns after that.
 
 The power bench starts from the operating point with each block on its own supply and averages two settled conversions at -300 and +300 mV (`signoff sim signoff/rastim.toml power --corner tt`, logic as standard cells at transistor level):
@@ -70,7 +98,23 @@ The logic's structural saving (no second capture rank, the frozen ring read at t
 
 ### CPU time of the benches
 
-CPU_TABLE
+Wall time of each run in the clean-clone run, with eight runs sharing eight cores, so a little above each run's CPU time:
+
+| bench | simulated | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| `lin100` | 246 ns, 24 conversions | 324 s | 252 s | 338 s |
+| `lin25` | 745 ns, 18 conversions | 511 s | 470 s | 514 s |
+| `offset` | one sample, narrow / wide | 47 s on average over 60 samples, 85 s at most | | |
+| `cmshift` | one sample | 34 s on average over 30 samples | | |
+| `ring` | 16 ns, at each temperature | 26 s | 28 s | 33 s |
+| `chain` | 260 ns, logic co-simulated | 526 s | 485 s | 543 s |
+| `chain25` | 456 ns, logic co-simulated | 446 s | 405 s | 468 s |
+| `zerocross` | 300 ns, logic co-simulated | 512 s (and 506 s on average for each of 5 samples) | 474 s | 521 s |
+| `startup` | 200 ns from a supply ramp | 302 s | 288 s | 315 s |
+| `tdc` | 36 conversions | 383 s | 322 s | 360 s |
+| `power` | 40 ns, logic as standard cells | 1228 s | | |
+
+The sign-off of the specification's rows took 2155 s of wall time, and the whole clean-clone run took 2439 s against the aim of 30 minutes, because the whole-chain benches run at three corners and the TDC bench joined them.
 
 ## Commands
 
@@ -138,7 +182,7 @@ The picture is `doc/rastim_vtc.png` (`make layout-png`).
 | planted layout fault (one island's X stack drawn at the mirror position) | caught by LVS | `signoff run layout/rastim_vtc.toml --only faults` |
 | extracted `lin100` at tt | 0.30%, 3.05 ps/mV, narrowest pulse 543 ps, end margin 1288 ps | `signoff sim` on a configuration that adds the layout key for `rastim_vtc` to `signoff/rastim.toml` |
 
-These come from the runs of this session on the drawing of commit COMMIT_CI.
+These come from the runs of this session on the drawing of commit 4f7c65e.
 The analog configuration lives in `layout/` and the layout key is not in `signoff/rastim.toml` yet, so CI neither checks the drawing nor simulates its extraction.
 The extracted rows at ss_cold and ff_hot have not run, and the planted circuit fault, a slip in `spice/rastim_vtc.spice`, would no longer reach the benches once they simulate the extraction.
 Both are on the pending list.
