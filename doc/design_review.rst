@@ -138,7 +138,7 @@ Findings R1 to R10 come from that review, and C1 to C5 from the check of the rev
      - The whole-chain benches measured before the converter had settled.
      - high
      - Every whole-chain bench starts from the operating point with the logic co-simulated, and ``lin100`` runs three warm-up conversions.
-       At tt the chain's D then agrees with ``lin100``'s within 1.1 ps at every level.
+       The chain's D then agrees with ``lin100``'s within 2.2 ps at every level at tt and 1.9 ps at ff_hot.
      - ``chain`` against ``lin100``, in the runs named in the README.
    * - R9
      - The TDC has no bench of its own.

@@ -56,7 +56,7 @@ Rows that are not met are listed in `signoff/pending`, which CI prints.
 
 The model, logic-bench and flow rows are not built yet.
 The two ss_cold figures of the whole-chain staircase and the zero-crossing bench (9 steps, 7.5 codes, 0 LSB) come from the same run's waveforms, measured again after the stage-delay measurement was mended, because at ss_cold it found too few tap spacings in that run and gave no value.
-At tt the chain's D agrees with that of `lin100` within 1.1 ps at every level.
+The chain's D agrees with that of `lin100` within 2.2 ps at every level at tt and within 1.9 ps at ff_hot in the same run.
 
 The drawn core is not in these figures yet (see the section on the drawn core below).
 The transfer benches also ran once at ten crossed corners of supply, temperature, process and passives (`make crossed`, `tests/crossed/rastim_crossed.toml`, the `signoff sim` runs of this session), and every row held:
