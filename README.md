@@ -59,18 +59,18 @@ The two ss_cold figures of the whole-chain staircase and the zero-crossing bench
 The chain's D agrees with that of `lin100` within 2.2 ps at every level at tt and within 1.9 ps at ff_hot in the same run.
 
 The drawn core is not in these figures yet (see the section on the drawn core below).
-The transfer benches also ran once at ten crossed corners of supply, temperature, process and passives (`make crossed`, `tests/crossed/rastim_crossed.toml`, the `signoff sim` runs of this session), and every row held:
+The transfer bench and the ring bench also ran once, outside CI, at ten crossed corners of supply, temperature, process and passives (`make crossed`, `tests/crossed/rastim_crossed.toml`), and every row held. The first four `lin100` rows below ran before the bench had its three warm-up conversions (one warm-up), the other six with them, all on the stages of the table above:
 
 | crossed corner | linearity | sensitivity | narrowest pulse | end margin | ring period, -20 C / 100 C |
 |---|---|---|---|---|---|
 | ss, 1.08 V, 100 C, wcs | 1.40% | 2.00 ps/mV | 1090 ps | 728 ps | 1786 / 1783 ps |
-| ss, 1.32 V, -20 C | 0.24% | 4.02 ps/mV | 327 ps | 1824 ps | 1091 / 1180 ps |
 | ff, 1.08 V, -20 C, bcs | 1.29% | 2.08 ps/mV | 611 ps | 2219 ps | 1120 / 1124 ps |
+| sf, 1.2 V, 27 C | 0.23% | 2.91 ps/mV | 501 ps | 1900 ps | 1082 / 1124 ps |
+| fs, 1.2 V, 27 C | 0.48% | 2.68 ps/mV | 518 ps | 1844 ps | 1135 / 1182 ps |
+| ss, 1.32 V, -20 C | 0.24% | 4.02 ps/mV | 327 ps | 1824 ps | 1091 / 1180 ps |
 | ff, 1.32 V, -20 C | 0.56% | 3.43 ps/mV | 185 ps | 2411 ps | 753 / 806 ps |
 | ff, 1.32 V, 100 C, wcs | 0.19% | 3.04 ps/mV | 269 ps | 1923 ps | 753 / 806 ps |
 | ss, 1.08 V, -20 C, bcs | 1.03% | 2.35 ps/mV | 1038 ps | 1277 ps | 1786 / 1783 ps |
-| sf, 1.2 V, 27 C | 0.23% | 2.91 ps/mV | 501 ps | 1900 ps | 1082 / 1124 ps |
-| fs, 1.2 V, 27 C | 0.48% | 2.68 ps/mV | 518 ps | 1844 ps | 1135 / 1182 ps |
 | sf, 1.08 V, 100 C | 1.24% | 1.95 ps/mV | 845 ps | 1348 ps | 1383 / 1377 ps |
 | fs, 1.32 V, -20 C | 0.64% | 3.51 ps/mV | 260 ps | 2176 ps | 931 / 1001 ps |
 
@@ -182,7 +182,7 @@ The picture is `doc/rastim_vtc.png` (`make layout-png`).
 | planted layout fault (one island's X stack drawn at the mirror position) | caught by LVS | `signoff run layout/rastim_vtc.toml --only faults` |
 | extracted `lin100` at tt | 0.30%, 3.05 ps/mV, narrowest pulse 543 ps, end margin 1288 ps | `signoff sim` on a configuration that adds the layout key for `rastim_vtc` to `signoff/rastim.toml` |
 
-These come from the runs of this session on the drawing of commit 4f7c65e.
+These figures come from the commands in the table, run on the drawing that commit 4f7c65e holds, outside CI.
 The analog configuration lives in `layout/` and the layout key is not in `signoff/rastim.toml` yet, so CI neither checks the drawing nor simulates its extraction.
 The extracted rows at ss_cold and ff_hot have not run, and the planted circuit fault, a slip in `spice/rastim_vtc.spice`, would no longer reach the benches once they simulate the extraction.
 Both are on the pending list.
