@@ -91,6 +91,15 @@ def crossings(time, values, threshold, rising):
     return start + (threshold - low_value) * (stop - start) / (high_value - low_value)
 
 
+def all_crossings(time, values, threshold):
+    return np.sort(np.concatenate([crossings(time, values, threshold, True),
+                                   crossings(time, values, threshold, False)]))
+
+
+def between(edges, start, stop):
+    return edges[(edges > start) & (edges < stop)]
+
+
 def first_between(edges, start, stop):
     hits = edges[(edges > start) & (edges < stop)]
     return float(hits[0]) if hits.size else None
@@ -223,6 +232,11 @@ def measure_levels(wave, clock, threshold, options):
     return levels
 
 
+def code_at(wave, time, threshold):
+    bits = [wave.value_at(name, time) >= threshold for name in CODE_COLUMNS]
+    return sum(int(bit) << position for position, bit in enumerate(bits[:5])) - 32 * int(bits[5])
+
+
 def read_codes(wave, clock, threshold, levels, options):
     period = clock.need_period()
     codes = []
@@ -233,9 +247,7 @@ def read_codes(wave, clock, threshold, levels, options):
         sample = clock.rise(reading) + options.sample * period
         if sample > clock.end:
             raise MeasureError(f"level {level.index}: its code is read at {ns(sample)}, past the end of the file")
-        bits = [wave.value_at(name, sample) >= threshold for name in CODE_COLUMNS]
-        code = sum(int(bit) << position for position, bit in enumerate(bits[:5])) - 32 * int(bits[5])
-        codes.append(code)
+        codes.append(code_at(wave, sample, threshold))
     return codes
 
 
@@ -249,28 +261,22 @@ def ring_tau(wave, threshold, options):
 
 def tap_tau(wave, clock, threshold, options):
     """Mean stage delay from the tap transitions of one CK high phase, inside the gated runs."""
-    start = float(clock.rises[options.tau_period]) if options.tau_period < clock.rises.size else None
-    if start is None:
+    if options.tau_period >= clock.rises.size:
         raise MeasureError(f"{wave.path}: no CK period {options.tau_period} to take the stage delay from")
+    start = float(clock.rises[options.tau_period])
     stop = first_between(clock.falls, start, clock.end + 1)
     if stop is None:
         raise MeasureError(f"{wave.path}: CK does not fall after {ns(start)}, so the stage delay has no window")
 
     # Merge every tap transition of that phase
-    times = []
-    for stage in range(options.stages):
-        values = wave.column(f"v(tap{stage})")
-        for rising in (True, False):
-            edges = crossings(wave.time, values, threshold, rising)
-            times.extend(edges[(edges > start) & (edges < stop)])
-    times = np.sort(np.array(times))
+    edges = [all_crossings(wave.time, wave.column(f"v(tap{stage})"), threshold) for stage in range(options.stages)]
+    times = np.sort(np.concatenate([between(stage_edges, start, stop) for stage_edges in edges]))
     if times.size < 4:
         raise MeasureError(f"{wave.path}: {times.size} tap transitions in the CK period at {ns(start)}, too few for the stage delay")
 
-    # Keep the spacings inside each run, an even number of them, so that unequal rise and
-    # fall delays average out, and drop the gaps between the windows
-    # A run alternates the rise and fall delays of the tap buffers, so judge gaps against the
-    # median of neighbouring pairs; two windows lie at least a narrowest pulse apart.
+    # Keep an even number of spacings inside each run and drop the gaps between the windows.
+    # A run alternates the tap buffers' rise and fall delays, so an even count averages them out
+    # and gaps are judged against the median of neighbouring pairs.
     spacing = np.diff(times)
     pairs = (spacing[:-1] + spacing[1:]) / 2 if spacing.size > 1 else spacing
     gap = spacing >= 2.5 * np.median(pairs)
@@ -451,9 +457,8 @@ def run_startup(wave, clock, threshold, options):
         sample = clock.rise(index) + options.sample * period
         if sample > clock.end:
             break
-        bits = [wave.value_at(name, sample) >= threshold for name in CODE_COLUMNS]
         times.append(clock.rise(index))
-        codes.append(sum(int(bit) << position for position, bit in enumerate(bits[:5])) - 32 * int(bits[5]))
+        codes.append(code_at(wave, sample, threshold))
     if len(codes) < options.settled + 1:
         raise MeasureError(f"{wave.path}: {len(codes)} codes read, fewer than {options.settled + 1}")
     for time, code in zip(times, codes):
@@ -471,6 +476,8 @@ def run_startup(wave, clock, threshold, options):
         )
     log(f"final code {final}, first code within 1 LSB of it at {ns(times[first])}")
     return [("first_code_ns", times[first] * 1e9, 3), ("final_code", final, 0)]
+
+
 # TDC bench
 TAP_COLUMNS = [f"v(tap{stage})" for stage in range(13)]
 LIBERTY_DIR = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
@@ -541,15 +548,6 @@ def corner_liberty(options):
     if not root:
         raise MeasureError("PDK_ROOT is not set; give --liberty")
     return os.path.join(root, LIBERTY_DIR, LIBERTY_FILES[corner])
-
-
-def all_crossings(time, values, threshold):
-    return np.sort(np.concatenate([crossings(time, values, threshold, True),
-                                   crossings(time, values, threshold, False)]))
-
-
-def between(edges, start, stop):
-    return edges[(edges > start) & (edges < stop)]
 
 
 def stage_delay(edges, start, stop, skip=4):

@@ -133,6 +133,13 @@ def run_measure(*args):
     return result, figures
 
 
+def fails_with_message(args, message):
+    result, figures = run_measure(*args)
+    assert result.returncode == 1
+    assert result.stdout == "" and not figures
+    assert message in result.stderr
+
+
 def measure_ok(*args):
     result, figures = run_measure(*args)
     assert result.returncode == 0, result.stderr
@@ -488,11 +495,7 @@ def code_past_end(folder):
     ids=lambda build: build.__name__,
 )
 def test_broken_input_fails(tmp_path, build):
-    args, message = build(tmp_path)
-    result, figures = run_measure(*args)
-    assert result.returncode == 1
-    assert result.stdout == "" and not figures
-    assert message in result.stderr
+    fails_with_message(*build(tmp_path))
 
 
 # TDC bench
@@ -724,8 +727,4 @@ def tdc_no_corner(folder):
 @pytest.mark.parametrize("build", [tdc_missing_enb, tdc_short_sweep, tdc_no_setup_arc, tdc_no_corner],
                          ids=lambda build: build.__name__)
 def test_tdc_broken_input_fails(tmp_path, build):
-    args, message = build(tmp_path)
-    result, figures = run_measure(*args)
-    assert result.returncode == 1
-    assert result.stdout == "" and not figures
-    assert message in result.stderr
+    fails_with_message(*build(tmp_path))

@@ -7,6 +7,8 @@ for the code, then a sweep of a single leading window for the counting error.
 """
 import argparse
 
+from stair import source
+
 # leading and trailing windows in ps, same and opposite signs
 PAIRS = [
     (0, 0), (20, 20), (-60, -100), (150, -40), (-150, 40), (200, 200), (-200, -200), (300, -100),
@@ -37,11 +39,7 @@ def pwl(name, node, pulses):
     for (rise, rise_wide), (fall, fall_wide) in pulses:
         points += [f"{instant(rise - EDGE_PS / 2, rise_wide)} {{vdd}}", f"{instant(rise + EDGE_PS / 2, rise_wide)} 0",
                    f"{instant(fall - EDGE_PS / 2, fall_wide)} 0", f"{instant(fall + EDGE_PS / 2, fall_wide)} {{vdd}}"]
-    lines = [f"{name} {node} 0 pwl("]
-    for index in range(0, len(points), 4):
-        lines.append("+ " + " ".join(points[index:index + 4]))
-    lines[-1] += ")"
-    return "\n".join(lines)
+    return source(name, node, points)
 
 
 def main():
