@@ -3,9 +3,9 @@
 # Device sizes in um, one group per leaf cell (W L for MOS, W L of the MIM for caps)
 set sizes {
   fstage {
-    MCKP 1 0.13   MCKN 0.5 0.13
-    MGS1 2 0.13   MGS2 2 0.13   MGS3 0.5 0.13  MGS4 0.5 0.13
-    MGDP 1 0.13   MGDN 0.5 0.13
+    MCKP 2 0.13   MCKN 1 0.13
+    MGS1 4 0.13   MGS2 2 0.13   MGS3 0.5 0.13  MGS4 0.5 0.13
+    MGDP 2 0.13   MGDN 1 0.13
     MPB 2 0.5     MPS 1 0.13
     MSW 4 0.26    MSD 4 0.26
     MIN 2 8       MFX 3 8
@@ -14,22 +14,22 @@ set sizes {
     MI1P 2 0.5    MI1N 1 1      MI2P 1 0.13  MI2N 1 0.26
   }
   rstage {
-    MCKP 1 0.13   MCKN 0.5 0.13
-    MGS1 2 0.13   MGS2 2 0.13   MGS3 0.5 0.13  MGS4 0.5 0.13
-    MGDP 1 0.13   MGDN 0.5 0.13
+    MCKP 2 0.13   MCKN 1 0.13
+    MGS1 4 0.13   MGS2 2 0.13   MGS3 0.5 0.13  MGS4 0.5 0.13
+    MGDP 2 0.13   MGDN 1 0.13
     MPB 2 0.5     MPS 1 0.13
     MSW 4 0.26    MSD 4 0.26
     MIN 2 8       MFX 3 8
     CL 2.6 2.6    CR 3.5 3.5    MRG 2 0.13
     MK1 1 0.13    MK2 1 0.13
     MI1P 2 0.5    MI1N 1 1      MI2P 1 0.13  MI2N 1 0.26
-    MI3P 1 0.13   MI3N 0.5 0.13
+    MI3P 2 0.13   MI3N 1 0.13
   }
   xnor {
-    MAIP 1 0.13   MAIN 0.5 0.13  MBIP 1 0.13  MBIN 0.5 0.13
-    MN1 1 0.13    MN2 1 0.13     MN3 1 0.13   MN4 1 0.13
-    MP1 2 0.13    MP2 2 0.13     MP3 2 0.13   MP4 2 0.13
-    MO1P 1 0.13   MO1N 0.5 0.13  MO2P 2 0.13  MO2N 1 0.13
+    MAIP 2 0.13   MAIN 1 0.13    MBIP 2 0.13  MBIN 1 0.13
+    MN1 2 0.13    MN2 2 0.13     MN3 2 0.13   MN4 2 0.13
+    MP1 4 0.13    MP2 4 0.13     MP3 4 0.13   MP4 4 0.13
+    MO1P 2 0.13   MO1N 1 0.13    MO2P 4 0.13  MO2N 2 0.13
   }
   gate {
     MGP1 1 0.13   MGP2 1 0.13    MGP3 1 0.13  MGP4 1 0.13

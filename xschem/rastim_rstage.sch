@@ -14,27 +14,27 @@ C {ipin.sym} -300 120 0 0 {name=p4 lab=RANGE}
 C {opin.sym} -300 150 0 0 {name=p5 lab=B}
 C {iopin.sym} -300 180 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -300 210 0 0 {name=p7 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MCKP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MCKP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=CKDB}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=CKD}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {minimum inverter} 40 40 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=MCKN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+T {drives about 19 fF of drawn wire to the NOR2} 40 40 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=MCKN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 440 -30 0 1 {name=l5 sig_type=std_logic lab=CKDB}
 C {lab_pin.sym} 400 0 0 0 {name=l6 sig_type=std_logic lab=CKD}
 C {lab_pin.sym} 440 30 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {minimum inverter} 460 40 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 0 0 0 {name=MGS1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+T {inverter} 460 40 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 0 0 0 {name=MGS1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 860 30 0 1 {name=l9 sig_type=std_logic lab=GS1}
 C {lab_pin.sym} 820 0 0 0 {name=l10 sig_type=std_logic lab=CKDB}
 C {lab_pin.sym} 860 -30 0 1 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 860 0 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {NOR2 series pair} 880 40 0 0 0.2 0.2 {layer=8}
+T {NOR2 series pair, wide on the clock side} 880 40 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 0 0 0 {name=MGS2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1280 30 0 1 {name=l13 sig_type=std_logic lab=GSW}
@@ -56,20 +56,20 @@ C {lab_pin.sym} 2080 0 0 0 {name=l22 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 2120 30 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 0 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {NOR2, ends the discharge once Y fires} 2140 40 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=MGDP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=MGDP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 250 0 1 {name=l25 sig_type=std_logic lab=GDM}
 C {lab_pin.sym} -20 220 0 0 {name=l26 sig_type=std_logic lab=GSW}
 C {lab_pin.sym} 20 190 0 1 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 220 0 1 {name=l28 sig_type=std_logic lab=VDD}
 T {dump gate is the complement of GSW} 40 260 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 220 0 0 {name=MGDN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 220 0 0 {name=MGDN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 440 190 0 1 {name=l29 sig_type=std_logic lab=GDM}
 C {lab_pin.sym} 400 220 0 0 {name=l30 sig_type=std_logic lab=GSW}
 C {lab_pin.sym} 440 250 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440 220 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {dump gate inverter} 460 260 0 0 0.2 0.2 {layer=8}
+T {turns the dump device off fast, so no current is lost at the start} 460 260 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 220 0 0 {name=MPB l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 860 250 0 1 {name=l33 sig_type=std_logic lab=PRE}
@@ -169,14 +169,14 @@ C {lab_pin.sym} 1660 660 0 0 {name=l86 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 1700 690 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1700 660 0 1 {name=l88 sig_type=std_logic lab=VSS}
 T {long NMOS, its threshold on the rising Y sets part of the offset} 1720 700 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 660 0 0 {name=MI3P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 660 0 0 {name=MI3P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2120 690 0 1 {name=l89 sig_type=std_logic lab=B}
 C {lab_pin.sym} 2080 660 0 0 {name=l90 sig_type=std_logic lab=Z}
 C {lab_pin.sym} 2120 630 0 1 {name=l91 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2120 660 0 1 {name=l92 sig_type=std_logic lab=VDD}
-T {output inverter drives the XNOR} 2140 700 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=MI3N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+T {output inverter drives the XNOR and about 10 fF of drawn wire} 2140 700 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=MI3N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 850 0 1 {name=l93 sig_type=std_logic lab=B}
 C {lab_pin.sym} -20 880 0 0 {name=l94 sig_type=std_logic lab=Z}
