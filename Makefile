@@ -8,7 +8,7 @@ STIMULI := lin100 lin25 cmshift chain chain25 zerocross power vtc tdc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all schematics netlists stimuli logic cosim layout layout-png test test-measure test-logic signoff check staircase crossed clean
-all: netlists logic cosim stimuli
+all: netlists logic cosim stimuli layout
 
 schematics: $(SCHEMATICS)
 netlists: $(NETLISTS)
@@ -26,8 +26,6 @@ build/spice/%.spice: xschem/%.sch
 	@grep -q '^\.subckt' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
 # drawn VTC core and the netlist that LVS compares it with
-# The script draws the stages as they were before self-timed steering, so it stops at the
-# first device that its size table lacks; it is kept out of 'all' until it is redrawn.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 VTC_LEAVES := fstage rstage xnor gate order
 layout: build/layout/rastim_vtc.gds build/lvs/rastim_vtc.spice
