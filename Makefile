@@ -32,6 +32,7 @@ layout: build/layout/rastim_vtc.gds build/lvs/rastim_vtc.spice
 
 build/layout/rastim_vtc.gds: layout/rastim_vtc.tcl spice/rastim_vtc.spice $(VTC_LEAVES:%=build/spice/rastim_%.spice)
 	@mkdir -p build/layout
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/rastim_vtc.log 2>&1 || { tail -20 build/layout/rastim_vtc.log; exit 1; }
 	@grep '^layout:' build/layout/rastim_vtc.log
 	@test -s $@

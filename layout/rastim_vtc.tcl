@@ -74,8 +74,9 @@ set left {xfp xrp xpp}
 set right {xfn xrn xpn}
 set matched {MIN MFX}
 set matched_row {fstage matched_f rstage matched_r}
-set mirrored_rows {island_f matched_f matched_r island_r core_pmos core_nmos logic_pmos logic_nmos}
-set logic_cells {xgate xorder}
+set mirrored_rows {island_f matched_f matched_r island_r core_pmos core_nmos gate_pmos gate_nmos logic_pmos logic_nmos}
+set logic_cells {xorder}
+set gate_cell xgate
 
 # Each starved node X and its range node XR stay inside an island, above the matched rows
 # for the F stages and below them for the R stages, with the X and XR via stacks and the
@@ -212,10 +213,11 @@ load rastim_vtc
 box 0 0 0 0
 
 # Assign rows
-set rows [dict create island_f {} island_r {} core_pmos {} core_nmos {} matched_f {} matched_r {} logic_pmos {} logic_nmos {}]
+set rows [dict create island_f {} island_r {} core_pmos {} core_nmos {} matched_f {} matched_r {} gate_pmos {} gate_nmos {} logic_pmos {} logic_nmos {}]
 set loads {}
 foreach device $devices {
   set inst [dict get $device inst]
+  if {$inst eq $gate_cell} { continue }
   set name [dict get $device name]
   set kind [expr {[string match *pmos [dict get $device model]] ? "pmos" : "nmos"}]
   if {[dict get $device model] eq "cap_cmim"} {
@@ -277,14 +279,17 @@ foreach row {matched_f matched_r} {
   }
   dict set placements $row [concat [list $axis_tap] [dict get $placements $row]]
 }
+
+# Mirror the paired devices of a logic row about the axis, with the others in the middle
 set logic_mirror {}
-foreach kind {pmos nmos} {
+proc place_logic {row} {
+  global rows logic_pairs logic_mirror placements gap
   set members [dict create]
-  foreach device [dict get $rows logic_$kind] { dict set members "[dict get $device inst] [dict get $device name]" $device }
+  foreach device [dict get $rows $row] { dict set members "[dict get $device inst] [dict get $device name]" $device }
   set centre {}
   set lefts {}
   set rights {}
-  foreach device [dict get $rows logic_$kind] {
+  foreach device [dict get $rows $row] {
     set name [dict get $device name]
     set role centre
     foreach {one other} $logic_pairs {
@@ -303,11 +308,33 @@ foreach kind {pmos nmos} {
     }
     if {$role eq "centre"} { lappend centre $device }
   }
-  set placed [lrange [pack $centre 0.0 1 99] 0 end-1]
-  set width [expr {[lindex $placed end 1] + [dict get [lindex $placed end 0] l] / 2.0 + 0.34}]
-  set placed [lmap entry $placed {list [lindex $entry 0] [expr {[lindex $entry 1] - $width / 2.0}]}]
-  set edge [expr {$width / 2.0 + $gap}]
-  dict set placements logic_$kind [concat $placed [pack $lefts -$edge -1] [pack $rights $edge 1]]
+  if {[llength $centre] == 0} {
+    set placed [list [list tap 0.0]]
+    set edge [expr {0.22 + $gap}]
+  } else {
+    set placed [lrange [pack $centre 0.0 1 99] 0 end-1]
+    set width [expr {[lindex $placed end 1] + [dict get [lindex $placed end 0] l] / 2.0 + 0.34}]
+    set placed [lmap entry $placed {list [lindex $entry 0] [expr {[lindex $entry 1] - $width / 2.0}]}]
+    set edge [expr {$width / 2.0 + $gap}]
+  }
+  dict set placements $row [concat $placed [pack $lefts -$edge -1] [pack $rights $edge 1]]
+}
+
+# Order cell
+place_logic logic_pmos
+place_logic logic_nmos
+
+# Gating cell
+# rastim_gate has a PMOS and an NMOS row of its own between the cores and the order cell,
+# and only this part and the gate group of the size table place them, so that the cell
+# can be redrawn alone. The tracks and risers below wire its rows with the others.
+foreach kind {pmos nmos} {
+  foreach device $devices {
+    if {[dict get $device inst] eq $gate_cell && [string match *$kind [dict get $device model]]} {
+      dict lappend rows gate_$kind $device
+    }
+  }
+  place_logic gate_$kind
 }
 
 # Place the islands outward from an n-tap on the axis, with room for risers beside it
@@ -334,8 +361,8 @@ foreach row {island_f island_r} {
   }
   dict set placements $row $entries
 }
-set row_order {island_f matched_f matched_r island_r core_pmos core_nmos logic_pmos logic_nmos}
-set row_kind {island_f island core_pmos pmos core_nmos nmos matched_f nmos matched_r nmos logic_pmos pmos logic_nmos nmos island_r island}
+set row_order {island_f matched_f matched_r island_r core_pmos core_nmos gate_pmos gate_nmos logic_pmos logic_nmos}
+set row_kind {island_f island core_pmos pmos core_nmos nmos matched_f nmos matched_r nmos gate_pmos pmos gate_nmos nmos logic_pmos pmos logic_nmos nmos island_r island}
 
 # Nets that stay inside an island
 proc local {net} { return [regexp {/XR?$} $net] }
