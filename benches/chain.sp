@@ -51,6 +51,10 @@ ccode5 code5 0 5f
 .nodeset v(iref)=0.89 v(xdut.vbn)=0.69 v(xdut.vbp)=0.41 v(xdut.xbias.vbpc)=0.21
 .nodeset v(xdut.xvtc.xfp.x)=1.2 v(xdut.xvtc.xrp.x)=1.2 v(xdut.xvtc.xfn.x)=1.2 v(xdut.xvtc.xrn.x)=1.2
 
+* Name the starved nodes of the extracted core too, because sign-off renames the schematic's
+* nets only one level down. The name that a netlist lacks is ignored with a warning.
+.nodeset v(xdut.xvtc.xfp_x)=1.2 v(xdut.xvtc.xrp_x)=1.2 v(xdut.xvtc.xfn_x)=1.2 v(xdut.xvtc.xrn_x)=1.2
+
 .control
 set wr_singlescale
 set wr_vecnames
