@@ -3,9 +3,9 @@
 # Device sizes in um, one group per leaf cell (W L for MOS, W L of the MIM for caps)
 set sizes {
   fstage {
-    MCKP 1 0.13   MCKN 0.5 0.13
-    MGS1 2 0.13   MGS2 2 0.13   MGS3 0.5 0.13  MGS4 0.5 0.13
-    MGDP 1 0.13   MGDN 0.5 0.13
+    MCKP 2 0.13   MCKN 1 0.13
+    MGS1 4 0.13   MGS2 2 0.13   MGS3 0.5 0.13  MGS4 0.5 0.13
+    MGDP 2 0.13   MGDN 1 0.13
     MPB 2 0.5     MPS 1 0.13
     MSW 4 0.26    MSD 4 0.26
     MIN 2 8       MFX 3 8
@@ -14,22 +14,22 @@ set sizes {
     MI1P 2 0.5    MI1N 1 1      MI2P 1 0.13  MI2N 1 0.26
   }
   rstage {
-    MCKP 1 0.13   MCKN 0.5 0.13
-    MGS1 2 0.13   MGS2 2 0.13   MGS3 0.5 0.13  MGS4 0.5 0.13
-    MGDP 1 0.13   MGDN 0.5 0.13
+    MCKP 2 0.13   MCKN 1 0.13
+    MGS1 4 0.13   MGS2 2 0.13   MGS3 0.5 0.13  MGS4 0.5 0.13
+    MGDP 2 0.13   MGDN 1 0.13
     MPB 2 0.5     MPS 1 0.13
     MSW 4 0.26    MSD 4 0.26
     MIN 2 8       MFX 3 8
     CL 2.6 2.6    CR 3.5 3.5    MRG 2 0.13
     MK1 1 0.13    MK2 1 0.13
     MI1P 2 0.5    MI1N 1 1      MI2P 1 0.13  MI2N 1 0.26
-    MI3P 1 0.13   MI3N 0.5 0.13
+    MI3P 2 0.13   MI3N 1 0.13
   }
   xnor {
-    MAIP 1 0.13   MAIN 0.5 0.13  MBIP 1 0.13  MBIN 0.5 0.13
-    MN1 1 0.13    MN2 1 0.13     MN3 1 0.13   MN4 1 0.13
-    MP1 2 0.13    MP2 2 0.13     MP3 2 0.13   MP4 2 0.13
-    MO1P 1 0.13   MO1N 0.5 0.13  MO2P 2 0.13  MO2N 1 0.13
+    MAIP 2 0.13   MAIN 1 0.13    MBIP 2 0.13  MBIN 1 0.13
+    MN1 2 0.13    MN2 2 0.13     MN3 2 0.13   MN4 2 0.13
+    MP1 4 0.13    MP2 4 0.13     MP3 4 0.13   MP4 4 0.13
+    MO1P 2 0.13   MO1N 1 0.13    MO2P 4 0.13  MO2N 2 0.13
   }
   gate {
     MGP1 1 0.13   MGP2 1 0.13    MGP3 1 0.13  MGP4 1 0.13
@@ -74,8 +74,9 @@ set left {xfp xrp xpp}
 set right {xfn xrn xpn}
 set matched {MIN MFX}
 set matched_row {fstage matched_f rstage matched_r}
-set mirrored_rows {island_f matched_f matched_r island_r core_pmos core_nmos logic_pmos logic_nmos}
-set logic_cells {xgate xorder}
+set mirrored_rows {island_f matched_f matched_r island_r core_pmos core_nmos gate_pmos gate_nmos logic_pmos logic_nmos}
+set logic_cells {xorder}
+set gate_cell xgate
 
 # Each starved node X and its range node XR stay inside an island, above the matched rows
 # for the F stages and below them for the R stages, with the X and XR via stacks and the
@@ -212,10 +213,11 @@ load rastim_vtc
 box 0 0 0 0
 
 # Assign rows
-set rows [dict create island_f {} island_r {} core_pmos {} core_nmos {} matched_f {} matched_r {} logic_pmos {} logic_nmos {}]
+set rows [dict create island_f {} island_r {} core_pmos {} core_nmos {} matched_f {} matched_r {} gate_pmos {} gate_nmos {} logic_pmos {} logic_nmos {}]
 set loads {}
 foreach device $devices {
   set inst [dict get $device inst]
+  if {$inst eq $gate_cell} { continue }
   set name [dict get $device name]
   set kind [expr {[string match *pmos [dict get $device model]] ? "pmos" : "nmos"}]
   if {[dict get $device model] eq "cap_cmim"} {
@@ -277,14 +279,17 @@ foreach row {matched_f matched_r} {
   }
   dict set placements $row [concat [list $axis_tap] [dict get $placements $row]]
 }
+
+# Mirror the paired devices of a logic row about the axis, with the others in the middle
 set logic_mirror {}
-foreach kind {pmos nmos} {
+proc place_logic {row} {
+  global rows logic_pairs logic_mirror placements gap
   set members [dict create]
-  foreach device [dict get $rows logic_$kind] { dict set members "[dict get $device inst] [dict get $device name]" $device }
+  foreach device [dict get $rows $row] { dict set members "[dict get $device inst] [dict get $device name]" $device }
   set centre {}
   set lefts {}
   set rights {}
-  foreach device [dict get $rows logic_$kind] {
+  foreach device [dict get $rows $row] {
     set name [dict get $device name]
     set role centre
     foreach {one other} $logic_pairs {
@@ -303,11 +308,33 @@ foreach kind {pmos nmos} {
     }
     if {$role eq "centre"} { lappend centre $device }
   }
-  set placed [lrange [pack $centre 0.0 1 99] 0 end-1]
-  set width [expr {[lindex $placed end 1] + [dict get [lindex $placed end 0] l] / 2.0 + 0.34}]
-  set placed [lmap entry $placed {list [lindex $entry 0] [expr {[lindex $entry 1] - $width / 2.0}]}]
-  set edge [expr {$width / 2.0 + $gap}]
-  dict set placements logic_$kind [concat $placed [pack $lefts -$edge -1] [pack $rights $edge 1]]
+  if {[llength $centre] == 0} {
+    set placed [list [list tap 0.0]]
+    set edge [expr {0.22 + $gap}]
+  } else {
+    set placed [lrange [pack $centre 0.0 1 99] 0 end-1]
+    set width [expr {[lindex $placed end 1] + [dict get [lindex $placed end 0] l] / 2.0 + 0.34}]
+    set placed [lmap entry $placed {list [lindex $entry 0] [expr {[lindex $entry 1] - $width / 2.0}]}]
+    set edge [expr {$width / 2.0 + $gap}]
+  }
+  dict set placements $row [concat $placed [pack $lefts -$edge -1] [pack $rights $edge 1]]
+}
+
+# Order cell
+place_logic logic_pmos
+place_logic logic_nmos
+
+# Gating cell
+# rastim_gate has a PMOS and an NMOS row of its own between the cores and the order cell,
+# and only this part and the gate group of the size table place them, so that the cell
+# can be redrawn alone. The tracks and risers below wire its rows with the others.
+foreach kind {pmos nmos} {
+  foreach device $devices {
+    if {[dict get $device inst] eq $gate_cell && [string match *$kind [dict get $device model]]} {
+      dict lappend rows gate_$kind $device
+    }
+  }
+  place_logic gate_$kind
 }
 
 # Place the islands outward from an n-tap on the axis, with room for risers beside it
@@ -334,8 +361,8 @@ foreach row {island_f island_r} {
   }
   dict set placements $row $entries
 }
-set row_order {island_f matched_f matched_r island_r core_pmos core_nmos logic_pmos logic_nmos}
-set row_kind {island_f island core_pmos pmos core_nmos nmos matched_f nmos matched_r nmos logic_pmos pmos logic_nmos nmos island_r island}
+set row_order {island_f matched_f matched_r island_r core_pmos core_nmos gate_pmos gate_nmos logic_pmos logic_nmos}
+set row_kind {island_f island core_pmos pmos core_nmos nmos matched_f nmos matched_r nmos gate_pmos pmos gate_nmos nmos logic_pmos pmos logic_nmos nmos island_r island}
 
 # Nets that stay inside an island
 proc local {net} { return [regexp {/XR?$} $net] }
