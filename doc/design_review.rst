@@ -100,17 +100,21 @@ Findings R1 to R10 come from that review, and C1 to C5 from the check of the rev
    * - R1
      - The ring loses short windows: below about 78 ps at tt nothing is counted, so the transfer has a dead band near zero input.
      - high
-     - Open. Two repairs were built and measured (per-stage switches driven straight from one gate each, then windows stretched by two replica stage delays that the logic takes back), and neither met the rows, so the first landing's gating stays (see the TDC entries of the design failures).
+     - Open. Three repairs were built and measured (per-stage switches driven straight from one gate each, then windows stretched by two replica stage delays that the logic takes back, then a stretch of three replica stage delays with complement phases forced together by a cross-coupled pair), and none met the rows, so the first landing's gating stays (see the TDC entries of the design failures).
+       With the core drawn and extracted, the whole chain loses windows of up to a few hundred ps at tt.
      - ``tdc`` (project rows ``tdc_code_error`` and ``tdc_window_error``), ``chain_typical``, ``chain_corners`` and ``zero_cross_code_error``.
    * - R2
      - The mid capture samples the taps before they settle, and the co-simulated logic cannot see a setup miss.
      - high
      - Open. Stages frozen halfway resolve up to 530 ps late, so no delay of BOTH that keeps the hold margin clears the setup margin.
+       The third TDC repair came to -24 ps at tt.
      - ``tdc`` prints ``mid_capture_margin_ps`` from the analog waveforms with the Liberty setup and hold of the corner (project row ``mid_capture_margin``).
    * - R3
      - The code span moves with the corner, from about +-25 codes at ff_hot to +-12 at ss_cold.
      - medium
-     - Open. An unstarved rail-switched stage cannot be faster than about 42 ps at tt and 68 ps at ss_cold, and starving only slows it.
+     - Open. The span needs a stage delay of 28 to 37.5 ps at every corner, because the VTC's sensitivity is nearly flat over the corners.
+       An unstarved rail-switched stage cannot be faster than about 42 ps at tt and 68 ps at ss_cold, starving only slows it, and even a ring of plain inverters reaches only 40 ps at ss_cold.
+       The fix needs the VTC's current to follow the ring over the corners, or a count scaled by a measured stage delay.
      - Project rows ``code_span_100`` (``chain``) and ``code_span_25`` (``chain25``), both on the pending list.
    * - R4
      - The linearity margin is thin (3.27% at ff_hot against 3%).
@@ -154,6 +158,7 @@ Findings R1 to R10 come from that review, and C1 to C5 from the check of the rev
      - EN and ENB inherit the skew between a pulse and its complement.
      - high
      - Open. Phases split at one light node by an inverter and a transmission gate still left EN and ENB of one window up to 90 ps apart.
+       A cross-coupled pair between the two paths brought each complement pair within 7 ps, but EN and ENB still differed by 16 to 20 ps where one pulse switches alone.
      - ``tdc`` (``tdc_en_skew``).
    * - C2
      - Shared rail switches let the ring run on after EN falls.

@@ -238,3 +238,80 @@ A first island cut put the islands at the very top and bottom, and TAIL then ran
 The first drawing of the self-timed stages left the latch in the core rows, where the starved node is never wired, and LVS found its drain floating; the latch, the NOR and the dump gate moved into the island.
 Switching risers that crossed the starved node were cleared by ordering the PMOS devices on it last, which left a 6.5 um corridor at the axis without widening the block.
 The extracted ``lin100`` of the self-timed stages now reads 0.30% and 3.05 ps/mV at tt.
+
+End margin of the extracted core at the slow corner
+---------------------------------------------------
+
+The first extraction of the self-timed stages read an end margin of 278 ps at ss_cold in ``lin100``, against 1509 ps on the schematic and a 500 ps limit.
+At -300 mV every minimum gate of the F and R paths switched about 100 ps later than on the schematic, and the trailing edge of the pulse came 1.14 ns late.
+
+Cause: the drawn wires are much heavier than their estimates (CKB 19 fF, PULSE 18 fF, GSW 14 fF, Z 13 fF), and minimum inverters drove them.
+
+Fix: the stages' local clock inverters, the clock-side PMOS of the steering NOR, the dump inverter, the R-stage output inverter and every XNOR device were made twice as wide, in the device tables, the schematics and the layout's size table alike.
+The first and second inverters, which set the offset, kept their sizes.
+The extracted end margin is now 547 ps at ss_cold, 1434 ps at tt and 1664 ps at ff_hot.
+
+Stale GDS after a script error
+------------------------------
+
+Magic returns 0 when the Tcl script stops on an error, so an old GDS survived a failed drawing and LVS passed on it.
+
+Fix: ``make layout`` removes the GDS before it draws.
+
+Circuit fault hidden by the extraction
+--------------------------------------
+
+Once the benches simulated the extracted core, the planted R-stage slip in ``spice/rastim_vtc.spice`` no longer reached them, and the faulted copy read the same 3.05, 2.79 and 3.09 ps/mV as the clean core.
+
+Cause: the benches simulate the GDS, which the patch does not change.
+
+Fix: the planted circuit fault moved to the delay line, which stays schematic (the narrow tap taken after seven stages instead of five).
+It is caught by the end margin at ss_cold (182 ps against 500 ps in a patched copy).
+
+Whole chain with the drawn gating cell
+--------------------------------------
+
+With the extracted core, the whole-chain staircase at tt read 0 or -1 for every level from -120 to +120 mV, a code error of 8 LSB and 7 non-rising steps, against 3 LSB and 1 step on the schematic.
+At ss_cold the chain found too few tap spacings for its stage delay and gave no figure.
+
+Cause: not confirmed from the waveforms.
+The drawn wiring puts 17.9 fF on GP and 9.1 fF on EN, and the first landing's gating already lost windows below about 78 ps through its driver and the inverters inside the ring, so slower phases are the likely cause.
+
+Fix: not made.
+The gating cell is drawn in a part of the layout script of its own, so that a new gating cell can be drawn alone.
+
+Stretch of three stage delays with split phases
+-----------------------------------------------
+
+A third repair formed OR and AND of the CK-gated pulses and their complements from one shared gate node each, through a one-inverter and a two-inverter path joined by a cross-coupled pair, so that each complement pair agreed within 7 ps.
+Each phase was delayed by three replica ring stages, EN came from an OAI22 and ENB from an AOI22 of the phases and their delayed copies, each through two inverters onto the ring's own per-stage switches (2 and 2.5 um, about 45 fF a line), and the logic took three counts back from each window.
+The stretch came within 0.8 ps of three stage delays at tt and 1.7 ps at ff_hot.
+The TDC read a code error of 2 LSB at tt and 1 at ff_hot, a window error of 0.13 and 0.35 stage delays, an EN skew of 0.28 and 0.41 stage delays, and a mid-capture margin of -24 and -358 ps (``tdc`` on study commit 8aded7e, not merged).
+At ss_cold the stage delay was 98 ps, so the 0 to 200 ps sweep held a single count step and the bench gave no figure.
+
+The steps on the way were these.
+A single complex gate on a 40 to 70 fF switch line gave 100 to 200 ps edges, and EN peaked at 0.4 V for an 80 ps window, so the version without a stretch read 3 LSB at tt.
+With a stretch of two replica stages the EN pulses were still triangles that peaked near 1.0 V.
+An odd replica chain kept the stage's rise and fall difference, so the replica got a stronger PMOS side.
+Switches next to the stage output doubled the stage delay, because the inner nodes swing on every edge, so the switches stayed at the rails.
+
+Cause of the remaining error: a stage frozen near its threshold resolves up to 500 ps after EN falls, so the mid capture still misses its setup, and the split phases leave 16 to 20 ps of skew where one pulse switches alone.
+The per-stage switches and the stretch made the stage delay 60, 98 and 43 ps at tt, ss_cold and ff_hot, which shrinks the code span, and the gate grew to 164 devices, which made ``lin100`` 1.7 times slower.
+
+Fix: not taken.
+This is the third recorded repair of the TDC, and the TDC rows stand on the pending list with the landed figures and the best figures of the repairs.
+
+Ring stage delay against the code span
+--------------------------------------
+
+The code span over +-300 mV is 300 mV times the VTC's sensitivity divided by the stage delay.
+The sensitivity is nearly flat over the corners (2.80, 2.50 and 2.89 ps/mV), so the stage delay must lie between about 28 and 37.5 ps at every corner.
+A study ring with its own rail switches driven straight by EN and ENB (2.4 and 2.8 um switches, about 70 fF a line), keepers switched on while EN is low, and balanced tap buffers gave 61, 99 and 43 ps at tt, ss_cold and ff_hot (``ring`` bench, study commit 3bf0149, not merged).
+It froze cleanly (a tap moved by less than 1 uV from 1 ns after EN fell to 9 ns) but it was slower than the landed ring.
+
+Cause: the series switch and the line limit set the speed, and even a ring of plain 16/9.6 um inverters with the same tap buffers, reset devices and junctions reaches only 40 ps at ss_cold against 26 ps at tt.
+Starving from VBN and VBP only slowed every corner (to 69-76, 122 and 47-54 ps), and a feed-forward ring that reached 35 ps at ss_cold switched its first stages out of order after reset.
+
+Fix: none in the ring.
+The span needs the VTC's starving current to follow the ring's drive over the corners, or the count to be scaled by a measured stage delay, and both change the architecture.
+The study also found that the landed ring's first tap buffer (0.15/0.3 um) makes tap steps alternate 108 and 24 ps at ss_cold while the ring nodes step evenly, which adds to the TDC's window error.
