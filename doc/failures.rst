@@ -274,11 +274,13 @@ Whole chain with the drawn gating cell
 With the extracted core, the whole-chain staircase at tt read 0 or -1 for every level from -120 to +120 mV, a code error of 8 LSB and 7 non-rising steps, against 3 LSB and 1 step on the schematic.
 At ss_cold the chain found too few tap spacings for its stage delay and gave no figure.
 
-Cause: not confirmed from the waveforms.
-The drawn wiring puts 17.9 fF on GP and 9.1 fF on EN, and the first landing's gating already lost windows below about 78 ps through its driver and the inverters inside the ring, so slower phases are the likely cause.
+Cause: a short chain deck at +60 mV showed it.
+With windows of 92 and 93 ps, EN never rose on the extracted core, and BOTH rose 770 ps late, after both pulses had ended.
+On the schematic the same level gave a 125 ps EN pulse for the leading window (the trailing one, 74 ps, was lost as before) and BOTH 150 ps after the second rise.
+The drawn gating nets carry 20 to 26 fF each (GP 23.8, GN 25.7, GPB 20.3, GNB 23.9, the XOR output 23.9, the EN driver's input 20.2, the BOTH delay nodes 22.4 and 20.7 fF), and the cell's 1 um NAND gates and 2/1 um inverters were sized for the estimated 1 fF.
 
-Fix: not made.
-The gating cell is drawn in a part of the layout script of its own, so that a new gating cell can be drawn alone.
+Fix: not made in this landing.
+The gating cell is drawn in a part of the layout script of its own, so that it can be resized or redrawn alone.
 
 Stretch of three stage delays with split phases
 -----------------------------------------------
