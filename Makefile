@@ -93,10 +93,10 @@ staircase: all
 	cut -d, -f2,13- build/signoff/rastim.sim.chain/spec/chain/tt/chain.csv | column -s, -t || status=1; \
 	exit $$status
 
-# VTC transfer at crossings of process, supply, temperature and parasitics, outside CI
+# transfer, TDC and ring at crossings of process, supply, temperature and parasitics, outside CI
 CROSSED := ss_hot_low,ss_cold_high,ff_cold_low,ff_cold_high,ff_hot_wcs,ss_cold_bcs,sf_tt,fs_tt,sf_hot_low,fs_cold_high
 crossed: all
-	-signoff sim tests/crossed/rastim_crossed.toml lin100 --corner $(CROSSED) -j 2 --out build/signoff/crossed
+	-signoff sim tests/crossed/rastim_crossed.toml lin100 tdc ring --corner $(CROSSED) -j 2 --out build/signoff/crossed
 	@column -s, -t build/signoff/crossed/spec/values.csv
 
 test: test-measure test-logic

@@ -142,7 +142,7 @@ Findings R1 to R10 come from that review, and C1 to C5 from the check of the rev
      - The whole-chain benches measured before the converter had settled.
      - high
      - Every whole-chain bench starts from the operating point with the logic co-simulated, and ``lin100`` runs three warm-up conversions.
-       The chain's D then agrees with ``lin100``'s within 2.2 ps at every level at tt and 1.9 ps at ff_hot.
+       The chain's D then agrees with ``lin100``'s within 1.2 ps at every level at tt and 1.5 ps at ff_hot, with the core extracted.
      - ``chain`` against ``lin100``, in the runs named in the README.
    * - R9
      - The TDC has no bench of its own.

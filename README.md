@@ -24,42 +24,47 @@ The P pulse is Δ + Tr_P − Tf_P wide, the N pulse Δ + Tr_N − Tf_N, and the 
 
 ## Results
 
-The table holds the figures of the clean-clone run of `.ci/run` at commit 4f7c65e (`signoff run signoff/rastim.toml`, schematic: xschem leaf cells with estimated wire loads and junction areas, SPICE above them, logic co-simulated unless stated).
+The table holds the figures of the clean-clone run of `.ci/run` at commit 3c5e2c5 (`signoff run signoff/rastim.toml`).
+The VTC core is simulated from the capacitance-only extraction of its drawing, and every other block from its schematic (xschem leaf cells with estimated wire loads and junction areas, SPICE above them), with the logic co-simulated unless stated.
+The `tdc` and `ring` benches instance the gating, order and ring cells directly, so their figures are schematic ones.
 The margin is the distance of the worst corner from the limit, as a share of the limit.
 Rows that are not met are listed in `signoff/pending`, which CI prints.
 
 | row | limit | tt | ss_cold | ff_hot | margin at the worst corner |
 |---|---|---|---|---|---|
-| linearity over +-300 mV, 100 MS/s | at most 3% | 0.41% | 0.95% | 0.18% | 68% |
-| linearity over +-400 mV, 25 MS/s | at most 4% | 0.99% | 1.48% | 0.52% | 63% |
-| sensitivity, 100 MS/s | at least 1.5 ps/mV | 2.80 | 2.50 | 2.89 | 67% |
-| sensitivity, 25 MS/s | at least 1.5 ps/mV | 3.94 | 3.83 | 3.81 | 154% |
-| offset sigma, narrow / wide (30 samples each) | at most 40 ps | 20.4 / 22.5 ps | | | 44% |
-| CM shift sigma, 0.8 V to 0.9 V (30 samples) | at most 15 ps | 1.7 ps | | | 89% |
-| power at 100 MS/s (logic as standard cells) | at most 0.8 mW | 1.108 mW | | | unmet |
-| whole-chain code error over +-300 mV | at most 1 LSB | 3 LSB | | | unmet |
-| non-rising steps of that staircase | 0 | 1 | 9 | 1 | unmet |
+| linearity over +-300 mV, 100 MS/s | at most 3% | 0.09% | 0.62% | 0.35% | 79% |
+| linearity over +-400 mV, 25 MS/s | at most 4% | 0.93% | 1.22% | 0.55% | 69% |
+| sensitivity, 100 MS/s | at least 1.5 ps/mV | 3.06 | 2.79 | 3.10 | 86% |
+| sensitivity, 25 MS/s | at least 1.5 ps/mV | 4.17 | 4.10 | 3.99 | 166% |
+| offset sigma, narrow / wide (30 samples each) | at most 40 ps | 19.0 / 21.3 ps | | | 47% |
+| CM shift sigma, 0.8 V to 0.9 V (30 samples) | at most 15 ps | 2.2 ps | | | 85% |
+| power at 100 MS/s (logic as standard cells) | at most 0.8 mW | 1.110 mW | | | unmet |
+| whole-chain code error over +-300 mV | at most 1 LSB | 8 LSB | | | unmet |
+| non-rising steps of that staircase | 0 | 7 | no figure | 4 | unmet |
 | ring period at -20 C / 100 C | at least 400 ps | 1110 / 1152 ps | 1786 / 1783 ps | 753 / 806 ps | 88% |
-| narrowest pulse (project row) | at least 150 ps | 508 ps | 1030 ps | 284 ps | 89% |
-| end margin before CK falls (project row) | at least 500 ps | 1874 ps | 1201 ps | 2002 ps | 140% |
-| zero-crossing code error, +-24 mV in 2 mV steps (project row) | at most 1 LSB | 1 | 0 | 2 | unmet |
-| the same under mismatch, 5 samples at tt (project row) | at most 1 LSB | 1, 1, 1, 2, 1 | | | unmet |
-| half code span over +-300 mV (project row) | 20 to 30 codes | 19.5 | 7.5 | 29.5 | unmet |
-| whole-chain code error over +-400 mV, 25 MS/s (project row) | at most 1 LSB | 1 | 2 | 1 | unmet |
+| narrowest pulse (project row) | at least 150 ps | 531 ps | 1093 ps | 299 ps | 99% |
+| end margin before CK falls (project row) | at least 500 ps | 1434 ps | 547 ps | 1664 ps | 9% |
+| zero-crossing code error, +-24 mV in 2 mV steps (project row) | at most 1 LSB | 2 | no figure | 2 | unmet |
+| the same under mismatch, 5 samples at tt (project row) | at most 1 LSB | 2, 2, 2, 2, 2 | | | unmet |
+| half code span over +-300 mV (project row) | 20 to 30 codes | 15.5 | no figure | 31.5 | unmet |
+| whole-chain code error over +-400 mV, 25 MS/s (project row) | at most 1 LSB | 4 | 4 | 3 | unmet |
 | levels that clip at 25 MS/s (project row) | 0 | 0 | 0 | 0 | met |
-| half code span over +-400 mV (project row) | 18 to 30 codes | 18.5 | 11.5 | 25.5 | unmet |
+| half code span over +-400 mV (project row) | 18 to 30 codes | 19.5 | 10 | 26.5 | unmet |
 | TDC code error over set pulse pairs (project row) | at most 1 LSB | 3 | 4 | 4 | unmet |
 | TDC window error (project row) | at most 0.25 stage delays | 2.48 | 1.50 | 2.95 | unmet |
 | skew between the two switch lines (project row) | at most 0.125 stage delays | 0.62 | 0.64 | 1.06 | unmet |
 | mid-capture margin (project row) | at least 0 ps | -474 ps | -965 ps | -273 ps | unmet |
-| time to the first settled code after a supply ramp (project row) | at most 150 ns | 70 ns | 50 ns | 100 ns | 33% |
+| time to the first settled code after a supply ramp (project row) | at most 150 ns | 70 ns | 40 ns | 90 ns | 40% |
 
 The model, logic-bench and flow rows are not built yet.
-The two ss_cold figures of the whole-chain staircase and the zero-crossing bench (9 steps, 7.5 codes, 0 LSB) come from the same run's waveforms, measured again after the stage-delay measurement was mended, because at ss_cold it found too few tap spacings in that run and gave no value.
-The chain's D agrees with that of `lin100` within 2.2 ps at every level at tt and within 1.9 ps at ff_hot in the same run.
+At ss_cold the whole-chain and zero-crossing benches find too few tap spacings inside their gated runs to measure the stage delay, so they give no figure there, and those rows fail on the pending list.
+The chain's D agrees with that of `lin100` within 1.2 ps at every level at tt and within 1.5 ps at ff_hot in the same run.
 
-The drawn core is not in these figures yet (see the section on the drawn core below).
-The transfer bench and the ring bench also ran once, outside CI, at ten crossed corners of supply, temperature, process and passives (`make crossed`, `tests/crossed/rastim_crossed.toml`), and every row held. The first four `lin100` rows below ran before the bench had its three warm-up conversions (one warm-up), the other six with them, all on the stages of the table above:
+The whole chain is much worse than the schematic of the previous landing (3 LSB and 1 non-rising step at tt), because the drawn gating cell's nets carry 20 to 26 fF each while its gates were sized for the estimated 1 fF: at +60 mV, with two windows near 92 ps, EN never rises and BOTH comes 770 ps late.
+The TDC of the first landing had three recorded repairs, none of which met the TDC rows, so its gating and ring stay (see the design failures).
+The code span needs a stage delay of 28 to 37.5 ps at every corner, which no ring stage of this kit gave at ss_cold in the study recorded there.
+
+The transfer bench and the ring bench also ran once, outside CI, at ten crossed corners of supply, temperature, process and passives (`make crossed`, `tests/crossed/rastim_crossed.toml`), on the schematic of the previous landing, and every row held. The first four `lin100` rows below ran before the bench had its three warm-up conversions (one warm-up), the other six with them:
 
 | crossed corner | linearity | sensitivity | narrowest pulse | end margin | ring period, -20 C / 100 C |
 |---|---|---|---|---|---|
@@ -79,7 +84,7 @@ The narrowest pulse comes closest to its 150 ps limit at the fast process with t
 
 ### Start-up and power
 
-From a 10 ns supply ramp with no preset node, the first code that stays within 1 LSB of the settled code arrives after 70 ns at tt, 50 ns at ss_cold and 100 ns at ff_hot (`startup`, +150 mV input, in the clean-clone run).
+From a 10 ns supply ramp with no preset node, the first code that stays within 1 LSB of the settled code arrives after 70 ns at tt, 40 ns at ss_cold and 90 ns at ff_hot (`startup`, +150 mV input, in the clean-clone run).
 The bias generator charges more than 1 pF of gates from the 20 uA reference, and the codes settle with a time constant of about 20 ns after that.
 
 The power bench starts from the operating point with each block on its own supply and averages two settled conversions at -300 and +300 mV (`signoff sim signoff/rastim.toml power --corner tt`, logic as standard cells at transistor level):
@@ -87,13 +92,13 @@ The power bench starts from the operating point with each block on its own suppl
 | block | power at tt |
 |---|---|
 | bias generator and reference | 44 uW |
-| clock buffer and delay line | 63 uW |
-| VTC (four starved stages, XNORs, gating, order cells) | 315 uW |
-| ring | 253 uW |
-| logic | 432 uW |
-| total | 1.108 mW |
+| clock buffer and delay line | 74 uW |
+| VTC (four starved stages, XNORs, gating, order cells), extracted | 445 uW |
+| ring | 204 uW |
+| logic | 343 uW |
+| total | 1.110 mW |
 
-The self-timed stages keep their starving current for the whole period, which costs about 76 uW against the first landing's stages and keeps the bias nodes still.
+The self-timed stages keep their starving current for the whole period, and the drawn core's wiring and the wider gates that drive it raised the VTC's share from 315 uW on the schematic.
 The logic's structural saving (no second capture rank, the frozen ring read at the code register) is the next step.
 
 ### CPU time of the benches
@@ -102,19 +107,20 @@ Wall time of each run in the clean-clone run, with eight runs sharing eight core
 
 | bench | simulated | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| `lin100` | 246 ns, 24 conversions | 324 s | 252 s | 338 s |
-| `lin25` | 745 ns, 18 conversions | 511 s | 470 s | 514 s |
-| `offset` | one sample, narrow / wide | 47 s on average over 60 samples, 85 s at most | | |
-| `cmshift` | one sample | 34 s on average over 30 samples | | |
-| `ring` | 16 ns, at each temperature | 26 s | 28 s | 33 s |
-| `chain` | 260 ns, logic co-simulated | 526 s | 485 s | 543 s |
-| `chain25` | 456 ns, logic co-simulated | 446 s | 405 s | 468 s |
-| `zerocross` | 300 ns, logic co-simulated | 512 s (and 506 s on average for each of 5 samples) | 474 s | 521 s |
-| `startup` | 200 ns from a supply ramp | 302 s | 288 s | 315 s |
-| `tdc` | 36 conversions | 383 s | 322 s | 360 s |
-| `power` | 40 ns, logic as standard cells | 1228 s | | |
+| `lin100` | 246 ns, 24 conversions | 367 s | 245 s | 373 s |
+| `lin25` | 745 ns, 18 conversions | 611 s | 552 s | 609 s |
+| `offset` | one sample, narrow / wide | 68 s on average over 60 samples, 95 s at most | | |
+| `cmshift` | one sample | 48 s on average over 30 samples | | |
+| `ring` | 16 ns, at each temperature | 19 s on average over its six runs | | |
+| `chain` | 260 ns, logic co-simulated | 496 s | 395 s | 553 s |
+| `chain25` | 456 ns, logic co-simulated | 577 s | 516 s | 605 s |
+| `zerocross` | 300 ns, logic co-simulated | 607 s on average over its three corners and 5 samples, 700 s at most | | |
+| `startup` | 200 ns from a supply ramp | 382 s | 299 s | 375 s |
+| `tdc` | 36 conversions | 420 s | 355 s | 423 s |
+| `power` | 40 ns, logic as standard cells | 1310 s | | |
 
-The sign-off of the specification's rows took 2155 s of wall time, and the whole clean-clone run took 2439 s against the aim of 30 minutes, because the whole-chain benches run at three corners and the TDC bench joined them.
+The sign-off of the specification's rows took 2660 s of wall time, the planted circuit fault 318 s, and the drawn core's own configuration (DRC, LVS, extraction, its row and its layout fault) 90 s.
+The whole clean-clone run took 3091 s against the aim of 30 minutes, because the whole-chain benches run at three corners on the extracted core.
 
 ## Commands
 
@@ -132,14 +138,14 @@ Run the tests (measurement tests, logic test, then `signoff run` on each configu
 
     make check
 
-`make all` builds everything from source: the leaf schematics from their device tables, their netlists, the logic and its co-simulation image, and the bench stimuli.
-`make crossed` runs the transfer bench at the crossed corners, and `make layout` draws the VTC core.
+`make all` builds everything from source: the leaf schematics from their device tables, their netlists, the logic and its co-simulation image, the bench stimuli and the drawn core with the netlist that LVS compares it with.
+`make layout` draws the VTC core alone, and `make crossed` runs the transfer and TDC benches at the crossed corners.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| `layout/` | the Magic script that draws the VTC core, and its analog configuration |
+| `layout/` | the Magic script that draws the VTC core |
 | `xschem/` | leaf cells as xschem schematics, written from the device tables in `xschem/src/` by `tools/draw_schematic.py` |
 | `spice/` | the VTC (`rastim_vtc`) and the top level (`rastim`) |
 | `rtl/` | lap counters, captures and encoder in SystemVerilog, with its synthesis script |
@@ -147,7 +153,7 @@ Run the tests (measurement tests, logic test, then `signoff run` on each configu
 | `scripts/measure.py` | pulse-width, linearity, code, start-up and TDC measurements used by the benches |
 | `tools/` | the schematic writer, and the stimulus writers of the staircases (`stair.py`) and of the TDC's pulse pairs (`windows.py`) |
 | `tests/` | measurement tests, the logic test, the planted faults and the crossed-corner configuration |
-| `signoff/` | the locked limits, the configuration and the pending list |
+| `signoff/` | the locked limits, the configuration of the specification, the drawn core's configuration and the pending list |
 | `doc/` | design review and design failures |
 
 ## Logic in the transistor benches
@@ -163,26 +169,28 @@ Every whole-chain bench starts from the operating point and runs warm-up convers
 ## Drawn VTC core
 
 The VTC core (`rastim_vtc`: both cores, their XNORs, the gating cell and the order flip-flops) is drawn by `layout/rastim_vtc.tcl`, a Magic script that places the kit's own device generators and wires them.
-`make layout` writes `build/layout/rastim_vtc.gds` and the netlist that LVS compares it with, `build/lvs/rastim_vtc.spice`, which holds the leaf netlists without their estimated wire loads.
+`make all` runs it and writes `build/layout/rastim_vtc.gds` and the netlist that LVS compares it with, `build/lvs/rastim_vtc.spice`, which holds the leaf netlists without their estimated wire loads.
 Every device size is in the table at the top of the script and the placement follows from it, and the connections are read from the leaf netlists.
 
 Core P lies left of a vertical axis and core N is its mirror image.
 Each starved node lives in an island with the devices on it (precharge switch, steering pair with its NOR and dump gate, latch, first inverter, range switch) and its two MIM loads, and runs on Metal1 under the devices, so that no switching net passes over it.
 The input devices and fixed sources lie in two mirrored rows across the axis, one for the F stages and one for the R stages, with a dummy at each end, and each core's F and R devices share a column, so a linear gradient drops out of the differential width.
 They reach their islands by the TAIL net, which the dump device holds.
-The gating and order cells are mirrored about the same axis.
+The gating cell has a PMOS row and an NMOS row of its own, drawn by one part of the script, and the order cell is mirrored about the same axis as the cores.
 The picture is `doc/rastim_vtc.png` (`make layout-png`).
+
+`signoff/rastim_vtc.toml` (kind analog) checks the drawing: DRC in the kit's KLayout deck, LVS, the extraction, one row on the core alone and the planted layout fault.
+The `[[cell]]` entry of `signoff/rastim.toml` makes every bench that instances `rastim_vtc` simulate its capacitance-only extraction: `lin100`, `lin25`, `offset`, `cmshift`, `power`, `chain`, `chain25`, `zerocross` and `startup`.
+The `tdc` and `ring` benches instance the gating, order and ring cells directly, so they simulate the schematic.
 
 | check | result | command |
 |---|---|---|
-| DRC, the kit's KLayout deck | no violation | `signoff run layout/rastim_vtc.toml --only drc,lvs` |
-| LVS | 212 devices and 16 ports match | the same |
-| area | 70.9 µm × 98.6 µm, 6,987 µm² | the same |
-| wiring capacitance | 926 fF in all, 8.0 fF on each starved node (3.5 fF of it to signal nets), 3.4 fF on each range node | `signoff extract layout/rastim_vtc.toml rastim_vtc` |
-| planted layout fault (one island's X stack drawn at the mirror position) | caught by LVS | `signoff run layout/rastim_vtc.toml --only faults` |
-| extracted `lin100` at tt | 0.30%, 3.05 ps/mV, narrowest pulse 543 ps, end margin 1288 ps | `signoff sim` on a configuration that adds the layout key for `rastim_vtc` to `signoff/rastim.toml` |
+| DRC, the kit's KLayout deck | no violation | `signoff run signoff/rastim_vtc.toml` |
+| LVS | match | the same |
+| area | 70.9 µm × 120.6 µm, 8,551 µm² | the same |
+| wiring capacitance | 979 fF in all | the same |
+| sensitivity of the core alone between -300 and +300 mV, extracted | 2.96, 2.75 and 2.96 ps/mV at tt, ss_cold and ff_hot | the same |
+| planted layout fault (one island's X stack drawn at the mirror position) | caught by LVS | the same |
 
-These figures come from the commands in the table, run on the drawing that commit 4f7c65e holds, outside CI.
-The analog configuration lives in `layout/` and the layout key is not in `signoff/rastim.toml` yet, so CI neither checks the drawing nor simulates its extraction.
-The extracted rows at ss_cold and ff_hot have not run, and the planted circuit fault, a slip in `spice/rastim_vtc.spice`, would no longer reach the benches once they simulate the extraction.
-Both are on the pending list.
+These figures come from the clean-clone run at commit 3c5e2c5.
+The gating cell's nets carry 20 to 26 fF of drawn wiring each, more than its small gates can drive, so the whole chain loses windows that the schematic counts (see the results above).
