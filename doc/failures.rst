@@ -317,3 +317,15 @@ Starving from VBN and VBP only slowed every corner (to 69-76, 122 and 47-54 ps),
 Fix: none in the ring.
 The span needs the VTC's starving current to follow the ring's drive over the corners, or the count to be scaled by a measured stage delay, and both change the architecture.
 The study also found that the landed ring's first tap buffer (0.15/0.3 um) makes tap steps alternate 108 and 24 ps at ss_cold while the ring nodes step evenly, which adds to the TDC's window error.
+
+End margin at the slow, hot, low-supply crossing
+------------------------------------------------
+
+With the core extracted, ``lin100`` at the crossing of the slow process, 1.08 V, 100 C and wcs passives left 42 ps between the later trailing edge and the fall of CK, against the 500 ps limit (``make crossed``).
+On the schematic of the previous landing the same crossing left 728 ps, and the sign-off corner ss_cold now leaves 547 ps.
+
+Cause: as at ss_cold, the drawn wires on the minimum gates of the F and R paths move the trailing edge later, and the hot, low-supply crossing is the slowest case for those gates.
+The waveforms of this crossing have not been read yet.
+
+Fix: not made.
+The case is on the pending list.

@@ -64,23 +64,25 @@ The whole chain is much worse than the schematic of the previous landing (3 LSB 
 The TDC of the first landing had three recorded repairs, none of which met the TDC rows, so its gating and ring stay (see the design failures).
 The code span needs a stage delay of 28 to 37.5 ps at every corner, which no ring stage of this kit gave at ss_cold in the study recorded there.
 
-The transfer bench and the ring bench also ran once, outside CI, at ten crossed corners of supply, temperature, process and passives (`make crossed`, `tests/crossed/rastim_crossed.toml`), on the schematic of the previous landing, and every row held. The first four `lin100` rows below ran before the bench had its three warm-up conversions (one warm-up), the other six with them:
+The transfer, TDC and ring benches also ran once, outside CI, at ten crossed corners of supply, temperature, process and passives (`make crossed`, `tests/crossed/rastim_crossed.toml`, on commit de45d91 with the core extracted).
+The end margin misses its limit at the slow process with the low supply and hot (42 ps against 500 ps), which is on the pending list, and every other transfer and ring row held.
+The TDC figures of the crossings are those of the three sign-off corners, and they are on the pending list too.
 
-| crossed corner | linearity | sensitivity | narrowest pulse | end margin | ring period, -20 C / 100 C |
-|---|---|---|---|---|---|
-| ss, 1.08 V, 100 C, wcs | 1.40% | 2.00 ps/mV | 1090 ps | 728 ps | 1786 / 1783 ps |
-| ff, 1.08 V, -20 C, bcs | 1.29% | 2.08 ps/mV | 611 ps | 2219 ps | 1120 / 1124 ps |
-| sf, 1.2 V, 27 C | 0.23% | 2.91 ps/mV | 501 ps | 1900 ps | 1082 / 1124 ps |
-| fs, 1.2 V, 27 C | 0.48% | 2.68 ps/mV | 518 ps | 1844 ps | 1135 / 1182 ps |
-| ss, 1.32 V, -20 C | 0.24% | 4.02 ps/mV | 327 ps | 1824 ps | 1091 / 1180 ps |
-| ff, 1.32 V, -20 C | 0.56% | 3.43 ps/mV | 185 ps | 2411 ps | 753 / 806 ps |
-| ff, 1.32 V, 100 C, wcs | 0.19% | 3.04 ps/mV | 269 ps | 1923 ps | 753 / 806 ps |
-| ss, 1.08 V, -20 C, bcs | 1.03% | 2.35 ps/mV | 1038 ps | 1277 ps | 1786 / 1783 ps |
-| sf, 1.08 V, 100 C | 1.24% | 1.95 ps/mV | 845 ps | 1348 ps | 1383 / 1377 ps |
-| fs, 1.32 V, -20 C | 0.64% | 3.51 ps/mV | 260 ps | 2176 ps | 931 / 1001 ps |
+| crossed corner | linearity | sensitivity | narrowest pulse | end margin | ring period, -20 C / 100 C | TDC code error |
+|---|---|---|---|---|---|---|
+| ss, 1.08 V, 100 C, wcs | 0.98% | 2.21 ps/mV | 1146 ps | 42 ps | 1786 / 1783 ps | 2 LSB |
+| ss, 1.32 V, -20 C | 0.21% | 4.32 ps/mV | 340 ps | 1384 ps | 1091 / 1180 ps | 4 LSB |
+| ff, 1.08 V, -20 C, bcs | 0.96% | 2.28 ps/mV | 641 ps | 1823 ps | 1120 / 1124 ps | 4 LSB |
+| ff, 1.32 V, -20 C | 0.61% | 3.64 ps/mV | 193 ps | 2116 ps | 753 / 806 ps | 3 LSB |
+| ff, 1.32 V, 100 C, wcs | 0.32% | 3.25 ps/mV | 284 ps | 1584 ps | 753 / 806 ps | 4 LSB |
+| ss, 1.08 V, -20 C, bcs | 0.63% | 2.62 ps/mV | 1103 ps | 626 ps | 1786 / 1783 ps | 4 LSB |
+| sf, 1.2 V, 27 C | 0.22% | 3.15 ps/mV | 524 ps | 1479 ps | 1082 / 1124 ps | 3 LSB |
+| fs, 1.2 V, 27 C | 0.21% | 2.96 ps/mV | 541 ps | 1389 ps | 1135 / 1182 ps | 3 LSB |
+| sf, 1.08 V, 100 C | 0.98% | 2.15 ps/mV | 875 ps | 830 ps | 1383 / 1377 ps | 3 LSB |
+| fs, 1.32 V, -20 C | 0.53% | 3.77 ps/mV | 275 ps | 1805 ps | 931 / 1001 ps | 4 LSB |
 
 The ring bench sweeps its own temperature, so its two figures come from -20 C and 100 C at each crossing's process and supply.
-The narrowest pulse comes closest to its 150 ps limit at the fast process with the high supply and cold (185 ps), and the sensitivity at the low supply (1.95 ps/mV at sf and 100 C).
+The TDC bench reads its mid-capture margin with the Liberty setup and hold of its corner, and the crossings have no Liberty file of their own, so its figures there were measured again from the same waveforms with the nearest Liberty corner given by hand (slow 1.08 V or 1.35 V, fast 1.32 V, typical 1.2 V).
 
 ### Start-up and power
 
