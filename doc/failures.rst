@@ -279,8 +279,12 @@ With windows of 92 and 93 ps, EN never rose on the extracted core, and BOTH rose
 On the schematic the same level gave a 125 ps EN pulse for the leading window (the trailing one, 74 ps, was lost as before) and BOTH 150 ps after the second rise.
 The drawn gating nets carry 20 to 26 fF each (GP 23.8, GN 25.7, GPB 20.3, GNB 23.9, the XOR output 23.9, the EN driver's input 20.2, the BOTH delay nodes 22.4 and 20.7 fF), and the cell's 1 um NAND gates and 2/1 um inverters were sized for the estimated 1 fF.
 
+The layout script also kept each Metal4 riser slot free over the whole height of the block, so the gating cell's inner nets, placed last, got slots beyond the ends of its rows, and their Metal3 tracks crossed the whole cell.
+
 Fix: not made in this landing.
-The gating cell is drawn in a part of the layout script of its own, so that it can be resized or redrawn alone.
+A repair on study commit db9e8c9 (not merged) limits the gating nets' riser slots to the rows they join and widens the cell's gates (NAND2 4 um, GP and GN inverters 8/6 um, AOI22 and EN taper 4/2 um, shorter BOTH delay devices).
+It passed DRC and LVS, brought the EN pulse of the 92 ps leading window back and BOTH to about 500 ps after the second rise, and read 4 LSB and 2 non-rising steps at tt, 4 LSB and 7 steps at ss_cold and 3 LSB and 1 step at ff_hot on the whole chain, with ``lin100`` still met at every corner.
+The trailing window still loses the GNB-to-GN delay (about 50 ps), which the first landing's gating topology carries.
 
 Stretch of three stage delays with split phases
 -----------------------------------------------
