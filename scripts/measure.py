@@ -485,6 +485,17 @@ LIBERTY_FILES = {
     "tt": "sg13g2_stdcell_typ_1p20V_25C.lib",
     "ss_cold": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "ff_hot": "sg13g2_stdcell_fast_1p32V_m40C.lib",
+    # crossed corners of make crossed take the nearest Liberty corner
+    "ss_hot_low": "sg13g2_stdcell_slow_1p08V_125C.lib",
+    "ss_cold_high": "sg13g2_stdcell_slow_1p35V_125C.lib",
+    "ss_cold_bcs": "sg13g2_stdcell_slow_1p08V_125C.lib",
+    "ff_cold_low": "sg13g2_stdcell_fast_1p32V_m40C.lib",
+    "ff_cold_high": "sg13g2_stdcell_fast_1p32V_m40C.lib",
+    "ff_hot_wcs": "sg13g2_stdcell_fast_1p32V_m40C.lib",
+    "sf_tt": "sg13g2_stdcell_typ_1p20V_25C.lib",
+    "fs_tt": "sg13g2_stdcell_typ_1p20V_25C.lib",
+    "sf_hot_low": "sg13g2_stdcell_typ_1p20V_25C.lib",
+    "fs_cold_high": "sg13g2_stdcell_typ_1p20V_25C.lib",
 }
 TIME_UNITS = {"1ps": 1e-12, "10ps": 1e-11, "100ps": 1e-10, "1ns": 1e-9}
 

@@ -82,7 +82,7 @@ The TDC figures of the crossings are those of the three sign-off corners, and th
 | fs, 1.32 V, -20 C | 0.53% | 3.77 ps/mV | 275 ps | 1805 ps | 931 / 1001 ps | 4 LSB |
 
 The ring bench sweeps its own temperature, so its two figures come from -20 C and 100 C at each crossing's process and supply.
-The TDC bench reads its mid-capture margin with the Liberty setup and hold of its corner, and the crossings have no Liberty file of their own, so its figures there were measured again from the same waveforms with the nearest Liberty corner given by hand (slow 1.08 V or 1.35 V, fast 1.32 V, typical 1.2 V).
+The TDC bench reads its mid-capture margin with the Liberty setup and hold of its corner, and the crossings have no Liberty file of their own, so the measurement takes the nearest one (slow 1.08 V, or 1.35 V at the high supply, fast 1.32 V, typical 1.2 V for sf and fs). The figures above were measured from the crossings' waveforms with those files given by hand, which the measurement now picks itself.
 
 ### Start-up and power
 
