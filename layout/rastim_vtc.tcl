@@ -32,15 +32,15 @@ set sizes {
     MO1P 2 0.13   MO1N 1 0.13    MO2P 4 0.13  MO2N 2 0.13
   }
   gate {
-    MGP1 1 0.13   MGP2 1 0.13    MGP3 1 0.13  MGP4 1 0.13
-    MGN1 1 0.13   MGN2 1 0.13    MGN3 1 0.13  MGN4 1 0.13
-    MIPP 2 0.13   MIPN 1 0.13    MINP 2 0.13  MINN 1 0.13
-    MX1 1 0.13    MX2 1 0.13     MX3 1 0.13   MX4 1 0.13
-    MX5 2 0.13    MX6 2 0.13     MX7 2 0.13   MX8 2 0.13
-    MEN1P 2 0.13  MEN1N 1 0.13   MEN2P 6 0.13 MEN2N 3 0.13
-    MB1 2 0.13    MB2 2 0.13     MB3 0.5 0.13 MB4 0.5 0.13
-    MD1P 1 0.5    MD1N 0.5 0.5   MD2P 1 0.5   MD2N 0.5 0.5
-    MD3P 1 0.13   MD3N 0.5 0.13  MD4P 2 0.13  MD4N 1 0.13
+    MGP1 4 0.13   MGP2 4 0.13    MGP3 4 0.13  MGP4 4 0.13
+    MGN1 4 0.13   MGN2 4 0.13    MGN3 4 0.13  MGN4 4 0.13
+    MIPP 8 0.13   MIPN 4 0.13    MINP 8 0.13  MINN 4 0.13
+    MX1 2 0.13    MX2 2 0.13     MX3 2 0.13   MX4 2 0.13
+    MX5 4 0.13    MX6 4 0.13     MX7 4 0.13   MX8 4 0.13
+    MEN1P 4 0.13  MEN1N 2 0.13   MEN2P 6 0.13 MEN2N 3 0.13
+    MB1 4 0.13    MB2 4 0.13     MB3 1 0.13   MB4 1 0.13
+    MD1P 1 0.2    MD1N 0.5 0.2   MD2P 2 0.15  MD2N 1 0.15
+    MD3P 2 0.13   MD3N 1 0.13    MD4P 2 0.13  MD4N 1 0.13
   }
   order {
     MLQP1 2 0.13  MLQP2 2 0.13   MLQP3 0.5 0.13  MLQP4 0.5 0.13
@@ -485,10 +485,21 @@ foreach pin $pins {
   dict set reach $net "$row $side" 1
 }
 set used {}
-proc free {x} {
+proc free {x span {local 0}} {
   global used pitch
-  foreach other $used { if {abs($other - $x) < $pitch - 1e-6} { return 0 } }
+  foreach other $used {
+    lassign $other other_x low high
+    if {$local && ($high < [lindex $span 0] || $low > [lindex $span 1])} { continue }
+    if {abs($other_x - $x) < $pitch - 1e-6} { return 0 }
+  }
   return 1
+}
+
+# Rows that a net's tracks lie in
+proc row_span {net} {
+  global reach row_order
+  set indices [lmap key [dict keys [dict get $reach $net]] {lsearch $row_order [lindex $key 0]}]
+  return [list [tcl::mathfunc::min {*}$indices] [tcl::mathfunc::max {*}$indices]]
 }
 set island_nets [lsort -unique [lmap pin $pins {expr {[lindex $pin 2] in {island_f island_r} ? [lindex $pin 1] : [continue]}}]]
 set passing {}
@@ -506,34 +517,42 @@ foreach net [lsort [dict keys $reach]] {
 puts "layout: [llength $passing] nets rise past an island, within [format %.2f $corridor_limit] um of the axis"
 set others [lmap net [lsort [dict keys $reach]] {expr {$net in $island_nets || $net in $passing ? [continue] : $net}}]
 set island_nets [lmap net $island_nets {expr {$net in $passing ? [continue] : $net}}]
-foreach net [concat $passing $island_nets $others] {
+
+# Place the gating cell's inner risers last, each beside its pins. They may share a slot with
+# a riser that ends above the gating rows, because a slot that is free over the whole
+# height pushed every inner riser past the row ends and tripled its wiring.
+set gate_nets [lmap net $others {expr {[string match $gate_cell/* $net] ? $net : [continue]}}]
+set others [lmap net $others {expr {$net in $gate_nets ? [continue] : $net}}]
+foreach net [concat $passing $island_nets $others $gate_nets] {
   if {[dict exists $risers $net] || [dict size [dict get $reach $net]] < 2} { continue }
   set partner [expr {[dict exists $mirror $net] ? [dict get $mirror $net] : ""}]
+  set span [row_span $net]
+  set local [expr {$net in $gate_nets}]
   set limit [expr {$net in $passing ? $corridor_limit : $net in $island_nets ? $island_limit : 1e9}]
   set xs [dict get $pin_x $net]
   set slot [expr {round(([tcl::mathop::+ {*}$xs] / [llength $xs]) / $pitch)}]
   for {set step 0} {$step < 1000} {incr step} {
     set candidate [expr {($slot + ($step % 2 ? ($step + 1) / 2 : -$step / 2)) * $pitch}]
-    if {abs($candidate) > $limit || ![free $candidate]} { continue }
-    if {$partner ne "" && (abs($candidate) < $pitch / 2.0 || ![free [expr {-$candidate}]])} { continue }
+    if {abs($candidate) > $limit || ![free $candidate $span $local]} { continue }
+    if {$partner ne "" && (abs($candidate) < $pitch / 2.0 || ![free [expr {-$candidate}] $span $local])} { continue }
     break
   }
   if {$step == 1000} { error "no riser slot for $net" }
   if {$net in $shared} {
     set candidate $pitch
-    while {![free $candidate] || ![free [expr {-$candidate}]]} {
+    while {![free $candidate $span $local] || ![free [expr {-$candidate}] $span $local]} {
       set candidate [expr {$candidate + $pitch}]
     }
     if {$candidate > $limit} { error "no riser slot for $net" }
     dict set risers $net [list $candidate [expr {-$candidate}]]
-    lappend used $candidate [expr {-$candidate}]
+    lappend used [list $candidate {*}$span] [list [expr {-$candidate}] {*}$span]
     continue
   }
   dict set risers $net [list $candidate]
-  lappend used $candidate
+  lappend used [list $candidate {*}$span]
   if {$partner ne "" && [dict exists $reach $partner] && ![dict exists $risers $partner]} {
     dict set risers $partner [list [expr {-$candidate}]]
-    lappend used [expr {-$candidate}]
+    lappend used [list [expr {-$candidate}] {*}[row_span $partner]]
   }
 }
 
