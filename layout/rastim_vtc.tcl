@@ -519,8 +519,8 @@ set others [lmap net [lsort [dict keys $reach]] {expr {$net in $island_nets || $
 set island_nets [lmap net $island_nets {expr {$net in $passing ? [continue] : $net}}]
 
 # Place the gating cell's inner risers last, each beside its pins. They may share a slot with
-# a riser that ends above the gating rows, because a slot that is free over the whole
-# height pushed every inner riser past the row ends and tripled its wiring.
+# a riser that ends above the gating rows, because slots kept free over the whole height
+# pushed them past the row ends and made their wiring two to three times heavier.
 set gate_nets [lmap net $others {expr {[string match $gate_cell/* $net] ? $net : [continue]}}]
 set others [lmap net $others {expr {$net in $gate_nets ? [continue] : $net}}]
 foreach net [concat $passing $island_nets $others $gate_nets] {

@@ -28,7 +28,7 @@ C {lab_pin.sym} 440 30 0 1 {name=l5 sig_type=std_logic lab=GPB}
 C {lab_pin.sym} 400 0 0 0 {name=l6 sig_type=std_logic lab=CK}
 C {lab_pin.sym} 440 -30 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 440 0 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {four times the minimum for the drawn GPB} 460 40 0 0 0.2 0.2 {layer=8}
+T {NAND2, four times the minimum for the drawn GPB} 460 40 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=MGP3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 860 -30 0 1 {name=l9 sig_type=std_logic lab=GPB}
@@ -77,7 +77,7 @@ C {lab_pin.sym} 860 250 0 1 {name=l33 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 820 220 0 0 {name=l34 sig_type=std_logic lab=GPB}
 C {lab_pin.sym} 860 190 0 1 {name=l35 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 860 220 0 1 {name=l36 sig_type=std_logic lab=VDD}
-T {GP drives the XOR and about 27 fF of wire into the order cell} 880 260 0 0 0.2 0.2 {layer=8}
+T {GP drives the XOR and about 30 fF of wire into the order cell} 880 260 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 220 0 0 {name=MIPN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1280 190 0 1 {name=l37 sig_type=std_logic lab=GP}
@@ -217,7 +217,7 @@ C {lab_pin.sym} 1700 910 0 1 {name=l113 sig_type=std_logic lab=BD1}
 C {lab_pin.sym} 1660 880 0 0 {name=l114 sig_type=std_logic lab=BA}
 C {lab_pin.sym} 1700 850 0 1 {name=l115 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1700 880 0 1 {name=l116 sig_type=std_logic lab=VDD}
-T {long devices and the drawn BD1 and BD2 add about 150 ps over the EN-to-TAP path} 1720 920 0 0 0.2 0.2 {layer=8}
+T {with the drawn BD1 and BD2 wires, adds about 150 ps over the EN-to-TAP path} 1720 920 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 880 0 0 {name=MD1N l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2120 850 0 1 {name=l117 sig_type=std_logic lab=BD1}
