@@ -34,7 +34,7 @@ set sizes {
   gate {
     MGP1 4 0.13   MGP2 4 0.13    MGP3 4 0.13  MGP4 4 0.13
     MGN1 4 0.13   MGN2 4 0.13    MGN3 4 0.13  MGN4 4 0.13
-    MIPP 8 0.13   MIPN 4 0.13    MINP 8 0.13  MINN 4 0.13
+    MIPP 8 0.13   MIPN 6 0.13    MINP 8 0.13  MINN 6 0.13
     MX1 2 0.13    MX2 2 0.13     MX3 2 0.13   MX4 2 0.13
     MX5 4 0.13    MX6 4 0.13     MX7 4 0.13   MX8 4 0.13
     MEN1P 4 0.13  MEN1N 2 0.13   MEN2P 6 0.13 MEN2N 3 0.13

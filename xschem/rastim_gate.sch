@@ -78,7 +78,7 @@ C {lab_pin.sym} 820 220 0 0 {name=l34 sig_type=std_logic lab=GPB}
 C {lab_pin.sym} 860 190 0 1 {name=l35 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 860 220 0 1 {name=l36 sig_type=std_logic lab=VDD}
 T {GP drives the XOR and about 30 fF of wire into the order cell} 880 260 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 220 0 0 {name=MIPN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 220 0 0 {name=MIPN l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.04e-12 ad=2.04e-12 ps=1.268e-05 pd=1.268e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1280 190 0 1 {name=l37 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 1240 220 0 0 {name=l38 sig_type=std_logic lab=GPB}
@@ -92,7 +92,7 @@ C {lab_pin.sym} 1660 220 0 0 {name=l42 sig_type=std_logic lab=GNB}
 C {lab_pin.sym} 1700 190 0 1 {name=l43 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1700 220 0 1 {name=l44 sig_type=std_logic lab=VDD}
 T {GN, same load as GP} 1720 260 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 220 0 0 {name=MINN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 220 0 0 {name=MINN l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.04e-12 ad=2.04e-12 ps=1.268e-05 pd=1.268e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2120 190 0 1 {name=l45 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 2080 220 0 0 {name=l46 sig_type=std_logic lab=GNB}
