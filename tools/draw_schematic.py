@@ -4,7 +4,8 @@
 Writes an xschem schematic from a device table (xschem/src/CELL.cells).
 Devices are placed on a grid with net labels on every pin, so the drawing
 reads like a labelled schematic.  Each MOS gets its junction areas and each
-internal net an estimated wire load until the block is drawn.
+internal net an estimated wire load until the block is drawn; a 'load NET C'
+line sets one net's load, for a cell whose drawn wiring has been extracted.
 """
 import argparse
 import re
@@ -43,7 +44,7 @@ def number(text):
 
 
 def parse(path):
-    cell = {"title": path.stem, "ports": [], "devices": [], "wire": (0.0, 0.0)}
+    cell = {"title": path.stem, "ports": [], "devices": [], "wire": (0.0, 0.0), "load": {}}
     for line_number, raw in enumerate(path.read_text().splitlines(), 1):
         line, _, reason = raw.partition("|")
         words = line.split()
@@ -57,6 +58,10 @@ def parse(path):
             cell["ports"] += [(name, head) for name in words[1:]]
         elif head == "wire":
             cell["wire"] = (number(words[1]), number(words[2]))
+        elif head == "load":
+            if len(words) != 3:
+                sys.exit(f"{where}: expected 'load NET C'")
+            cell["load"][words[1]] = number(words[2])
         elif head in ("nmos", "pmos"):
             if len(words) not in (8, 9):
                 sys.exit(f"{where}: expected 'TYPE NAME D G S B W L [NG]'")
@@ -136,14 +141,14 @@ def write(cell, source):
 
     # wire loads
     base, per_pin = cell["wire"]
-    if base or per_pin:
+    if base or per_pin or cell["load"]:
         top = ((len(cell["devices"]) + COLUMNS - 1) // COLUMNS) * PITCH_Y + 100
         lines.append(f"T {{estimated wire loads, removed once drawn}} 0 {top - 60} 0 0 0.3 0.3 {{}}")
         nets = sorted(net for net in pin_count if net not in SUPPLIES)
         for index, net in enumerate(nets):
             x = (index % 12) * 120
             y = top + (index // 12) * 120
-            value = base + per_pin * pin_count[net]
+            value = cell["load"].get(net, base + per_pin * pin_count[net])
             lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name=Cw{index} m=1 value={value * 1e15:.3g}f}}")
             pin_label(x, y - 30, net, 1)
             pin_label(x, y + 30, "VSS", 1)

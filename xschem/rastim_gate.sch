@@ -268,16 +268,16 @@ C {lab_pin.sym} 2120 1130 0 1 {name=l143 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 1100 0 1 {name=l144 sig_type=std_logic lab=VSS}
 T {output} 2140 1140 0 0 0.2 0.2 {layer=8}
 T {estimated wire loads, removed once drawn} 0 1360 0 0 0.3 0.3 {}
-C {capa.sym} 0 1420 0 0 {name=Cw0 m=1 value=2f}
+C {capa.sym} 0 1420 0 0 {name=Cw0 m=1 value=18f}
 C {lab_pin.sym} 0 1390 0 1 {name=l145 sig_type=std_logic lab=BA}
 C {lab_pin.sym} 0 1450 0 1 {name=l146 sig_type=std_logic lab=VSS}
-C {capa.sym} 120 1420 0 0 {name=Cw1 m=1 value=1.7f}
+C {capa.sym} 120 1420 0 0 {name=Cw1 m=1 value=11f}
 C {lab_pin.sym} 120 1390 0 1 {name=l147 sig_type=std_logic lab=BD1}
 C {lab_pin.sym} 120 1450 0 1 {name=l148 sig_type=std_logic lab=VSS}
-C {capa.sym} 240 1420 0 0 {name=Cw2 m=1 value=1.7f}
+C {capa.sym} 240 1420 0 0 {name=Cw2 m=1 value=12f}
 C {lab_pin.sym} 240 1390 0 1 {name=l149 sig_type=std_logic lab=BD2}
 C {lab_pin.sym} 240 1450 0 1 {name=l150 sig_type=std_logic lab=VSS}
-C {capa.sym} 360 1420 0 0 {name=Cw3 m=1 value=1.7f}
+C {capa.sym} 360 1420 0 0 {name=Cw3 m=1 value=10f}
 C {lab_pin.sym} 360 1390 0 1 {name=l151 sig_type=std_logic lab=BD3}
 C {lab_pin.sym} 360 1450 0 1 {name=l152 sig_type=std_logic lab=VSS}
 C {capa.sym} 480 1420 0 0 {name=Cw4 m=1 value=1.1f}
@@ -289,31 +289,31 @@ C {lab_pin.sym} 600 1450 0 1 {name=l156 sig_type=std_logic lab=VSS}
 C {capa.sym} 720 1420 0 0 {name=Cw6 m=1 value=1.1f}
 C {lab_pin.sym} 720 1390 0 1 {name=l157 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 720 1450 0 1 {name=l158 sig_type=std_logic lab=VSS}
-C {capa.sym} 840 1420 0 0 {name=Cw7 m=1 value=1.7f}
+C {capa.sym} 840 1420 0 0 {name=Cw7 m=1 value=14f}
 C {lab_pin.sym} 840 1390 0 1 {name=l159 sig_type=std_logic lab=ENI}
 C {lab_pin.sym} 840 1450 0 1 {name=l160 sig_type=std_logic lab=VSS}
-C {capa.sym} 960 1420 0 0 {name=Cw8 m=1 value=2.3f}
+C {capa.sym} 960 1420 0 0 {name=Cw8 m=1 value=16f}
 C {lab_pin.sym} 960 1390 0 1 {name=l161 sig_type=std_logic lab=EX}
 C {lab_pin.sym} 960 1450 0 1 {name=l162 sig_type=std_logic lab=VSS}
-C {capa.sym} 1080 1420 0 0 {name=Cw9 m=1 value=1.7f}
+C {capa.sym} 1080 1420 0 0 {name=Cw9 m=1 value=17f}
 C {lab_pin.sym} 1080 1390 0 1 {name=l163 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 1080 1450 0 1 {name=l164 sig_type=std_logic lab=VSS}
-C {capa.sym} 1200 1420 0 0 {name=Cw10 m=1 value=3.2f}
+C {capa.sym} 1200 1420 0 0 {name=Cw10 m=1 value=25f}
 C {lab_pin.sym} 1200 1390 0 1 {name=l165 sig_type=std_logic lab=GNB}
 C {lab_pin.sym} 1200 1450 0 1 {name=l166 sig_type=std_logic lab=VSS}
-C {capa.sym} 1320 1420 0 0 {name=Cw11 m=1 value=1.7f}
+C {capa.sym} 1320 1420 0 0 {name=Cw11 m=1 value=17f}
 C {lab_pin.sym} 1320 1390 0 1 {name=l167 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 1320 1450 0 1 {name=l168 sig_type=std_logic lab=VSS}
-C {capa.sym} 0 1540 0 0 {name=Cw12 m=1 value=3.2f}
+C {capa.sym} 0 1540 0 0 {name=Cw12 m=1 value=22f}
 C {lab_pin.sym} 0 1510 0 1 {name=l169 sig_type=std_logic lab=GPB}
 C {lab_pin.sym} 0 1570 0 1 {name=l170 sig_type=std_logic lab=VSS}
 C {capa.sym} 120 1540 0 0 {name=Cw13 m=1 value=1.1f}
 C {lab_pin.sym} 120 1510 0 1 {name=l171 sig_type=std_logic lab=NB1}
 C {lab_pin.sym} 120 1570 0 1 {name=l172 sig_type=std_logic lab=VSS}
-C {capa.sym} 240 1540 0 0 {name=Cw14 m=1 value=1.1f}
+C {capa.sym} 240 1540 0 0 {name=Cw14 m=1 value=5f}
 C {lab_pin.sym} 240 1510 0 1 {name=l173 sig_type=std_logic lab=NGN}
 C {lab_pin.sym} 240 1570 0 1 {name=l174 sig_type=std_logic lab=VSS}
-C {capa.sym} 360 1540 0 0 {name=Cw15 m=1 value=1.1f}
+C {capa.sym} 360 1540 0 0 {name=Cw15 m=1 value=5f}
 C {lab_pin.sym} 360 1510 0 1 {name=l175 sig_type=std_logic lab=NGP}
 C {lab_pin.sym} 360 1570 0 1 {name=l176 sig_type=std_logic lab=VSS}
 C {capa.sym} 480 1540 0 0 {name=Cw16 m=1 value=1.1f}
@@ -328,6 +328,6 @@ C {lab_pin.sym} 720 1570 0 1 {name=l182 sig_type=std_logic lab=VSS}
 C {capa.sym} 840 1540 0 0 {name=Cw19 m=1 value=1.1f}
 C {lab_pin.sym} 840 1510 0 1 {name=l183 sig_type=std_logic lab=PULSEP}
 C {lab_pin.sym} 840 1570 0 1 {name=l184 sig_type=std_logic lab=VSS}
-C {capa.sym} 960 1540 0 0 {name=Cw20 m=1 value=1.7f}
+C {capa.sym} 960 1540 0 0 {name=Cw20 m=1 value=11f}
 C {lab_pin.sym} 960 1510 0 1 {name=l185 sig_type=std_logic lab=PX}
 C {lab_pin.sym} 960 1570 0 1 {name=l186 sig_type=std_logic lab=VSS}
