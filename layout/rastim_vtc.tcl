@@ -39,7 +39,7 @@ set sizes {
     MX5 4 0.13    MX6 4 0.13     MX7 4 0.13   MX8 4 0.13
     MEN1P 4 0.13  MEN1N 2 0.13   MEN2P 6 0.13 MEN2N 3 0.13
     MB1 4 0.13    MB2 4 0.13     MB3 1 0.13   MB4 1 0.13
-    MD1P 1 0.2    MD1N 0.5 0.2   MD2P 2 0.15  MD2N 1 0.15
+    MD1P 1 0.8    MD1N 0.5 0.8   MD2P 2 0.5   MD2N 1 0.5
     MD3P 2 0.13   MD3N 1 0.13    MD4P 2 0.13  MD4N 1 0.13
   }
   order {

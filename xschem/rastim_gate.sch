@@ -211,28 +211,28 @@ C {lab_pin.sym} 1240 880 0 0 {name=l110 sig_type=std_logic lab=GNB}
 C {lab_pin.sym} 1280 910 0 1 {name=l111 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280 880 0 1 {name=l112 sig_type=std_logic lab=VSS}
 T {NOR2} 1300 920 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 880 0 0 {name=MD1P l=0.2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 880 0 0 {name=MD1P l=0.8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1700 910 0 1 {name=l113 sig_type=std_logic lab=BD1}
 C {lab_pin.sym} 1660 880 0 0 {name=l114 sig_type=std_logic lab=BA}
 C {lab_pin.sym} 1700 850 0 1 {name=l115 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1700 880 0 1 {name=l116 sig_type=std_logic lab=VDD}
-T {with the drawn BD1 and BD2 wires, adds about 150 ps over the EN-to-TAP path} 1720 920 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 880 0 0 {name=MD1N l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+T {long channels hold BOTH until the frozen ring has settled, about 500 ps at tt} 1720 920 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 880 0 0 {name=MD1N l=0.8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2120 850 0 1 {name=l117 sig_type=std_logic lab=BD1}
 C {lab_pin.sym} 2080 880 0 0 {name=l118 sig_type=std_logic lab=BA}
 C {lab_pin.sym} 2120 910 0 1 {name=l119 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 880 0 1 {name=l120 sig_type=std_logic lab=VSS}
 T {delay} 2140 920 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=MD2P l=0.15u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=MD2P l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 1130 0 1 {name=l121 sig_type=std_logic lab=BD2}
 C {lab_pin.sym} -20 1100 0 0 {name=l122 sig_type=std_logic lab=BD1}
 C {lab_pin.sym} 20 1070 0 1 {name=l123 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1100 0 1 {name=l124 sig_type=std_logic lab=VDD}
 T {delay} 40 1140 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1100 0 0 {name=MD2N l=0.15u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1100 0 0 {name=MD2N l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 440 1070 0 1 {name=l125 sig_type=std_logic lab=BD2}
 C {lab_pin.sym} 400 1100 0 0 {name=l126 sig_type=std_logic lab=BD1}
