@@ -281,10 +281,13 @@ The drawn gating nets carry 20 to 26 fF each (GP 23.8, GN 25.7, GPB 20.3, GNB 23
 
 The layout script also kept each Metal4 riser slot free over the whole height of the block, so the gating cell's inner nets, placed last, got slots beyond the ends of its rows, and their Metal3 tracks crossed the whole cell.
 
-Fix: not made in this landing.
-A repair on study commit db9e8c9 (not merged) limits the gating nets' riser slots to the rows they join and widens the cell's gates (NAND2 4 um, GP and GN inverters 8/6 um, AOI22 and EN taper 4/2 um, shorter BOTH delay devices).
-It passed DRC and LVS, brought the EN pulse of the 92 ps leading window back and BOTH to about 500 ps after the second rise, and read 4 LSB and 2 non-rising steps at tt, 4 LSB and 7 steps at ss_cold and 3 LSB and 1 step at ff_hot on the whole chain, with ``lin100`` still met at every corner.
-The trailing window still loses the GNB-to-GN delay (about 50 ps), which the first landing's gating topology carries.
+Fix: the gating nets' riser slots are limited to the rows they join, and the cell's gates are widened for the drawn wires (NAND2 4 um, GP and GN inverters 8/6 um, AOI22 and EN taper 4/2 um, BOTH NOR2 4/1 um).
+The repair passed DRC and LVS and brought back the EN pulse of the 92 ps leading window.
+The cell's schematic now carries the extracted wire loads of its nets (11 to 25 fF) in place of the 1 fF estimates, so the ``tdc`` bench, which instances the schematic cell, sees the drawn wiring too.
+With those loads the ``tdc`` bench at tt read 7 LSB, with the mid capture 433 ps early, so BOTH could flip the sign of the leading count.
+The BOTH delay's first two inverters got long channels (0.8 and 0.5 um), which moved the tt mid-capture margin to +38 ps and the TDC code error to 4 LSB.
+The whole chain then read 4 LSB and 3 non-rising steps at tt (``chain``, extracted core), and the 25 MS/s chain 1 LSB at tt.
+The trailing window still loses the GNB-to-GN delay (about 50 ps), which the first landing's gating topology carries, and windows below about 110 ps at tt still don't move the ring.
 
 Stretch of three stage delays with split phases
 -----------------------------------------------
