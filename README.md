@@ -24,7 +24,7 @@ The P pulse is Δ + Tr_P − Tf_P wide, the N pulse Δ + Tr_N − Tf_N, and the 
 
 ## Results
 
-The table holds the figures of the clean-clone run of `.ci/run` at commit 3c5e2c5 (`signoff run signoff/rastim.toml`).
+The table holds the figures of the clean-clone run of `.ci/run` at commit 4bfe460 (`signoff run signoff/rastim.toml`).
 The VTC core is simulated from the capacitance-only extraction of its drawing, and every other block from its schematic (xschem leaf cells with estimated wire loads and junction areas, SPICE above them), with the logic co-simulated unless stated.
 The `tdc` and `ring` benches instance the gating, order and ring cells directly, so their figures are schematic ones.
 The margin is the distance of the worst corner from the limit, as a share of the limit.
@@ -32,35 +32,37 @@ Rows that are not met are listed in `signoff/pending`, which CI prints.
 
 | row | limit | tt | ss_cold | ff_hot | margin at the worst corner |
 |---|---|---|---|---|---|
-| linearity over +-300 mV, 100 MS/s | at most 3% | 0.09% | 0.62% | 0.35% | 79% |
-| linearity over +-400 mV, 25 MS/s | at most 4% | 0.93% | 1.22% | 0.55% | 69% |
-| sensitivity, 100 MS/s | at least 1.5 ps/mV | 3.06 | 2.79 | 3.10 | 86% |
-| sensitivity, 25 MS/s | at least 1.5 ps/mV | 4.17 | 4.10 | 3.99 | 166% |
-| offset sigma, narrow / wide (30 samples each) | at most 40 ps | 19.0 / 21.3 ps | | | 47% |
-| CM shift sigma, 0.8 V to 0.9 V (30 samples) | at most 15 ps | 2.2 ps | | | 85% |
-| power at 100 MS/s (logic as standard cells) | at most 0.8 mW | 1.110 mW | | | unmet |
-| whole-chain code error over +-300 mV | at most 1 LSB | 8 LSB | | | unmet |
-| non-rising steps of that staircase | 0 | 7 | no figure | 4 | unmet |
+| linearity over +-300 mV, 100 MS/s | at most 3% | 0.10% | 0.66% | 0.27% | 78% |
+| linearity over +-400 mV, 25 MS/s | at most 4% | 1.01% | 1.20% | 0.56% | 70% |
+| sensitivity, 100 MS/s | at least 1.5 ps/mV | 3.05 | 2.78 | 3.09 | 85% |
+| sensitivity, 25 MS/s | at least 1.5 ps/mV | 4.17 | 4.09 | 3.99 | 166% |
+| offset sigma, narrow / wide (30 samples each) | at most 40 ps | 20.5 / 21.7 ps | | | 46% |
+| CM shift sigma, 0.8 V to 0.9 V (30 samples) | at most 15 ps | 1.8 ps | | | 88% |
+| power at 100 MS/s (logic as standard cells) | at most 0.8 mW | 1.302 mW (see below) | | | unmet |
+| whole-chain code error over +-300 mV | at most 1 LSB | 4 LSB | | | unmet |
+| non-rising steps of that staircase | 0 | 3 | 8 | 1 | unmet |
 | ring period at -20 C / 100 C | at least 400 ps | 1110 / 1152 ps | 1786 / 1783 ps | 753 / 806 ps | 88% |
-| narrowest pulse (project row) | at least 150 ps | 531 ps | 1093 ps | 299 ps | 99% |
-| end margin before CK falls (project row) | at least 500 ps | 1434 ps | 547 ps | 1664 ps | 9% |
-| zero-crossing code error, +-24 mV in 2 mV steps (project row) | at most 1 LSB | 2 | no figure | 2 | unmet |
-| the same under mismatch, 5 samples at tt (project row) | at most 1 LSB | 2, 2, 2, 2, 2 | | | unmet |
-| half code span over +-300 mV (project row) | 20 to 30 codes | 15.5 | no figure | 31.5 | unmet |
-| whole-chain code error over +-400 mV, 25 MS/s (project row) | at most 1 LSB | 4 | 4 | 3 | unmet |
+| narrowest pulse (project row) | at least 150 ps | 512 ps | 1064 ps | 286 ps | 91% |
+| end margin before CK falls (project row) | at least 500 ps | 1489 ps | 633 ps | 1702 ps | 27% |
+| zero-crossing code error, +-24 mV in 2 mV steps (project row) | at most 1 LSB | 1 | 1 | 2 | unmet |
+| the same under mismatch, 5 samples at tt (project row) | at most 1 LSB | 1, 1, 1, 1, 2 | | | unmet |
+| half code span over +-300 mV (project row) | 20 to 30 codes | 21.5 | 8.5 | 31.5 | unmet |
+| whole-chain code error over +-400 mV, 25 MS/s (project row) | at most 1 LSB | 1 | 1 | 1 | met |
 | levels that clip at 25 MS/s (project row) | 0 | 0 | 0 | 0 | met |
-| half code span over +-400 mV (project row) | 18 to 30 codes | 19.5 | 10 | 26.5 | unmet |
-| TDC code error over set pulse pairs (project row) | at most 1 LSB | 3 | 4 | 4 | unmet |
-| TDC window error (project row) | at most 0.25 stage delays | 2.48 | 1.50 | 2.95 | unmet |
-| skew between the two switch lines (project row) | at most 0.125 stage delays | 0.62 | 0.64 | 1.06 | unmet |
-| mid-capture margin (project row) | at least 0 ps | -474 ps | -965 ps | -273 ps | unmet |
-| time to the first settled code after a supply ramp (project row) | at most 150 ns | 70 ns | 40 ns | 90 ns | 40% |
+| half code span over +-400 mV (project row) | 18 to 30 codes | 19.5 | 12.5 | 26.5 | unmet |
+| TDC code error over set pulse pairs (project row) | at most 1 LSB | 4 | 5 | 6 | unmet |
+| TDC window error (project row) | at most 0.25 stage delays | 1.67 | 1.73 | 2.24 | unmet |
+| skew between the two switch lines (project row) | at most 0.125 stage delays | 0.60 | 0.63 | 0.98 | unmet |
+| mid-capture margin (project row) | at least 0 ps | +38 ps | -362 ps | -278 ps | unmet |
+| time to the first settled code after a supply ramp (project row) | at most 150 ns | 80 ns | 40 ns | 100 ns | 33% |
 
 The model, logic-bench and flow rows are not built yet.
-At ss_cold the whole-chain and zero-crossing benches find too few tap spacings inside their gated runs to measure the stage delay, so they give no figure there, and those rows fail on the pending list.
-The chain's D agrees with that of `lin100` within 1.2 ps at every level at tt and within 1.5 ps at ff_hot in the same run.
+The chain's D agrees with that of `lin100` within a few ps at every level in the same run, so the whole-chain benches measure a settled converter.
 
-The whole chain is much worse than the schematic of the previous landing (3 LSB and 1 non-rising step at tt), because the drawn gating cell's nets carry 20 to 26 fF each while its gates were sized for the estimated 1 fF: at +60 mV, with two windows near 92 ps, EN never rises and BOTH comes 770 ps late.
+The gating cell's drawn nets carry 11 to 25 fF each, and its gates are sized for them (see the design failures), so the 92 ps windows that the first drawing lost now move the ring.
+Windows below about 110 ps at tt (190 ps at ss_cold) still don't, so the codes between about -120 and +120 mV read low, and long windows count up to two stages too many because the frozen ring settles late.
+The power bench of this run stopped at its 30-minute limit because other simulations shared the machine; the figure above is from `signoff sim signoff/rastim.toml power --corner tt` at commit ebfaca9, which has the same circuit except for the BOTH delay.
+The ring and logic shares rose from 204 and 343 uW in the previous landing, and the cause was not traced.
 The TDC of the first landing had three recorded repairs, none of which met the TDC rows, so its gating and ring stay (see the design failures).
 The code span needs a stage delay of 28 to 37.5 ps at every corner, which no ring stage of this kit gave at ss_cold in the study recorded there.
 
@@ -86,7 +88,7 @@ The TDC bench reads its mid-capture margin with the Liberty setup and hold of it
 
 ### Start-up and power
 
-From a 10 ns supply ramp with no preset node, the first code that stays within 1 LSB of the settled code arrives after 70 ns at tt, 40 ns at ss_cold and 90 ns at ff_hot (`startup`, +150 mV input, in the clean-clone run).
+From a 10 ns supply ramp with no preset node, the first code that stays within 1 LSB of the settled code arrives after 80 ns at tt, 40 ns at ss_cold and 100 ns at ff_hot (`startup`, +150 mV input, in the clean-clone run).
 The bias generator charges more than 1 pF of gates from the 20 uA reference, and the codes settle with a time constant of about 20 ns after that.
 
 The power bench starts from the operating point with each block on its own supply and averages two settled conversions at -300 and +300 mV (`signoff sim signoff/rastim.toml power --corner tt`, logic as standard cells at transistor level):
@@ -94,18 +96,18 @@ The power bench starts from the operating point with each block on its own suppl
 | block | power at tt |
 |---|---|
 | bias generator and reference | 44 uW |
-| clock buffer and delay line | 74 uW |
-| VTC (four starved stages, XNORs, gating, order cells), extracted | 445 uW |
-| ring | 204 uW |
-| logic | 343 uW |
-| total | 1.110 mW |
+| clock buffer and delay line | 76 uW |
+| VTC (four starved stages, XNORs, gating, order cells), extracted | 461 uW |
+| ring | 252 uW |
+| logic | 468 uW |
+| total | 1.302 mW |
 
 The self-timed stages keep their starving current for the whole period, and the drawn core's wiring and the wider gates that drive it raised the VTC's share from 315 uW on the schematic.
 The logic's structural saving (no second capture rank, the frozen ring read at the code register) is the next step.
 
 ### CPU time of the benches
 
-Wall time of each run in the clean-clone run, with eight runs sharing eight cores, so a little above each run's CPU time:
+Wall time of each run in the clean-clone run at commit 3c5e2c5, with eight runs sharing eight cores, so a little above each run's CPU time:
 
 | bench | simulated | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -123,6 +125,7 @@ Wall time of each run in the clean-clone run, with eight runs sharing eight core
 
 The sign-off of the specification's rows took 2660 s of wall time, the planted circuit fault 318 s, and the drawn core's own configuration (DRC, LVS, extraction, its row and its layout fault) 90 s.
 The whole clean-clone run took 3091 s against the aim of 30 minutes, because the whole-chain benches run at three corners on the extracted core.
+The run at commit 4bfe460 took 5314 s (the specification's rows 4751 s, the planted circuit fault 436 s), with other simulations sharing the machine, so its times are not comparable.
 
 ## Commands
 
@@ -189,10 +192,9 @@ The `tdc` and `ring` benches instance the gating, order and ring cells directly,
 |---|---|---|
 | DRC, the kit's KLayout deck | no violation | `signoff run signoff/rastim_vtc.toml` |
 | LVS | match | the same |
-| area | 70.9 µm × 120.6 µm, 8,551 µm² | the same |
-| wiring capacitance | 979 fF in all | the same |
-| sensitivity of the core alone between -300 and +300 mV, extracted | 2.96, 2.75 and 2.96 ps/mV at tt, ss_cold and ff_hot | the same |
+| area | 70.9 µm × 121.0 µm, 8,580 µm² | the same |
+| sensitivity of the core alone between -300 and +300 mV, extracted | 2.95, 2.74 and 2.95 ps/mV at tt, ss_cold and ff_hot | the same |
 | planted layout fault (one island's X stack drawn at the mirror position) | caught by LVS | the same |
 
-These figures come from the clean-clone run at commit 3c5e2c5.
-The gating cell's nets carry 20 to 26 fF of drawn wiring each, more than its small gates can drive, so the whole chain loses windows that the schematic counts (see the results above).
+These figures come from the clean-clone run at commit 4bfe460.
+The gating cell's nets carry 11 to 25 fF of drawn wiring each, and its schematic carries the same loads, read from the extraction.
