@@ -115,3 +115,27 @@ check: test signoff
 
 clean:
 	rm -rf build
+
+# real-number model and the logic bench around it, with the tt parameters of the model bench
+MODEL_PARAMS := model/rastim_model_tt.params
+.PHONY: model-bench logic-bench logic-vcd test-model
+all: build/logic/tb_model_logic.vvp
+test: test-model
+
+build/logic/tb_model_logic.vvp: tests/logic/tb_model_logic.sv model/rastim_model.sv rtl/rastim_logic.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ $^
+
+logic-bench: build/logic/tb_model_logic.vvp
+	vvp -n $< +model_params=$(MODEL_PARAMS)
+
+# RTL activity over a +-300 mV staircase for the power report
+logic-vcd: build/logic/tb_model_logic.vvp
+	vvp -n $< +model_params=$(MODEL_PARAMS) +vcd=build/logic/rastim_logic.vcd
+
+# the model bench at typical, outside sign-off
+model-bench: all
+	signoff sim signoff/rastim.toml model --corner tt --out build/signoff/model
+
+test-model:
+	python3 -m pytest -v tests/test_model_bench.py
