@@ -158,6 +158,8 @@ Run the tests (measurement tests, logic test, then `signoff run` on each configu
 | `scripts/measure.py` | pulse-width, linearity, code, start-up and TDC measurements used by the benches |
 | `tools/` | the schematic writer, and the stimulus writers of the staircases (`stair.py`) and of the TDC's pulse pairs (`windows.py`) |
 | `tests/` | measurement tests, the logic test, the planted faults and the crossed-corner configuration |
+| `model/` | the real-number model, its run bench for the sign-off script, and its parameters at tt for the logic bench |
+| `scripts/model_bench.py` | the model bench: block simulations at the corner, the parameter fit, the sine and the sensitivity comparison |
 | `signoff/` | the locked limits, the configuration of the specification, the drawn core's configuration and the pending list |
 | `doc/` | design review and design failures |
 
@@ -198,3 +200,78 @@ The `tdc` and `ring` benches instance the gating, order and ring cells directly,
 
 These figures come from the clean-clone run at commit 4bfe460.
 The gating cell's nets carry 11 to 25 fF of drawn wiring each, and its schematic carries the same loads, read from the extraction.
+
+## Real-number model
+
+`model/rastim_model.sv` models the analog part of one channel in real numbers: both columns with their source impedance, the four starved nodes, the delay line, the XNOR pulses, the order flip-flops and the gated ring.
+It drives the logic's pins (TAP, SL, SR, BOTH, CK and RST) as the analog blocks do, and forms its own code from its own ring counts by the rule of the logic.
+
+Each column is a 2 kΩ source into 500 fF and the gates of the two stages that it starves, so the input keeps moving during a conversion.
+At the CK rising edge both F stages start to discharge, and Δ later, at the CKD rising edge, both R stages do.
+Each starved node integrates its starving current I(v(t)) over the column voltage of its input (its own half-input for an F stage, the opposite one for an R stage), and its edge falls a fixed delay after the integral reaches the node charge Q.
+Each pulse is high from its F edge to its R edge, so W = Δ + Tr − Tf and D = W_P − W_N = a + b.
+The ring advances one stage every τ while exactly one pulse is high and CK is high, and keeps its partial stage while it is frozen.
+The code is T = s_L·N_L + s_R·(N_T − N_L), less one when the leading window is negative, halved in the wide range and saturated to −32…+31.
+Each edge gets a seeded Gaussian time error whose sigma is an estimate from `.noise`, because ngspice's devices are silent in a transient.
+
+### Parameters
+
+The `model` bench takes every parameter from ngspice runs of the blocks at its own corner, through the header and netlist that signoff gives it, so the VTC core is its extraction.
+
+| parameter | simulation | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| I(v) of the F and R stages, cubic about 0.85 V | DC sweep of each leaf stage held in precharge, where the dump device carries the whole starving current from the stage's own supply | 33.9 µA, 53.2 µA/V | 34.6 µA, 60.4 µA/V | 31.6 µA, 40.9 µA/V |
+| column load of the two stages | AC at 1 MHz on the same leaves | 285 fF | 287 fF | 290 fF |
+| Q and fixed delay of each edge, in each range | common-mode levels of the staircase below, t = t_fixed + Q / I(v) | 33.5 fC, 1.29 ns (F edge of core P, narrow) | 28.7 fC, 1.80 ns | 37.4 fC, 1.11 ns |
+| τ | free-running ring on its own bias, a 26th of the TAP12 period | 43.8 ps | 69.0 ps | 31.5 ps |
+| edge jitter | `.noise` of the stage current, through the window of its ramp | 1.36 ps rms | 1.25 ps | 1.66 ps |
+
+The extraction of the core is capacitance only, so the leaf stages carry the same currents as the drawn ones.
+Δ is read from CK and CKD in the staircase runs (954 ps narrow and 1409 ps wide at tt).
+
+### Model bench
+
+`scripts/model_bench.py` runs the decks `benches/model_stages.sp`, `benches/model_ring.sp` and `benches/model_vtc.sp`, fits the parameters, builds the model with Icarus Verilog and runs it on two inputs:
+- a coherent sine of 103 cycles in 1,024 conversions at 100 MS/s (10.06 MHz), 270 mV differential peak (90% of the narrow range), for `sndr_db`;
+- the transistor staircase's own source voltages in each range, for `sensitivity_error_pct`, the worse range's distance of the model's sensitivity from the transistors'.
+
+The staircase of each range starts from the operating point, runs one warm-up conversion, and then four levels: the two ends of the differential range and two common-mode levels at the ends of the half-input range.
+The charges and fixed delays come from the common-mode levels alone, so the differential levels stay a prediction.
+The wide staircase is clocked at 20 ns rather than 40 ns, because its last edge comes at most 5.7 ns after CK rises (ss_cold) and each simulated nanosecond costs about 0.5 s of CPU.
+The staircase deck loads EN with the ring's measured switch-line load (22.8 fF at tt) in place of the running ring, which costs twenty times the rest of the deck, and runs at reltol 1e-3, which moved no differential width by more than 0.5 ps at tt.
+
+Run it at one corner with `make model-bench`, or at the three corners with
+
+    signoff sim signoff/rastim.toml model --corner tt,ss_cold,ff_hot --out build/signoff/model
+
+| figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| SNDR, model | at least 25 dB (stretch 31 dB) | 32.55 dB | 27.99 dB | 35.52 dB |
+| code span of the sine | | −20 to 19 | −12 to 11 | −27 to 26 |
+| sensitivity, narrow, transistors / model | | 2.955 / 3.052 ps/mV | 2.747 / 2.812 | 2.955 / 3.061 |
+| sensitivity, wide, transistors / model | | 4.234 / 4.243 ps/mV | 4.175 / 4.191 | 4.016 / 4.020 |
+| sensitivity error, worse range | at most 5% | 3.30% | 2.39% | 3.59% |
+| CPU of the simulations | | 106 s | 104 s | 105 s |
+
+The stretch SNDR of 31 dB is missed at ss_cold, where the slow ring leaves ±12 codes.
+In the wide range, where the columns have settled before each conversion, the model's full-scale widths lie within 0.6% of the transistors'.
+In the narrow range they do not settle within the 5 ns before CK rises, and the model's full-scale widths come out 1 to 2% wider than the transistors' after a 300 mV step of each half-input and 3 to 7% wider after a 600 mV step.
+The transistor columns dip by up to 15 mV during a conversion at tt, from the kickback of the starved stages through their input devices, and the model leaves that kickback out.
+
+### Logic bench
+
+`tests/logic/tb_model_logic.sv` runs `rtl/rastim_logic.sv` from the model, with the model's tt parameters in `model/rastim_model_tt.params` (written by the model bench), and compares CODE with the model's own code after every conversion.
+It holds RESET_B low over two conversions and counts the CODE bits that are unknown then and after the release, and then converts a ±300 mV staircase, near-zero inputs, over-range inputs up to ±480 mV and a 10 MHz sine in the narrow range, and the same kinds of input in the wide range at 25 MS/s.
+The conversions next to a change of range are not compared, because the code register halves with the range at its own clock edge.
+
+    make logic-bench      # prints failures and unknown_after_reset, the figures of the logic bench
+    make logic-vcd        # the same, with the RTL's activity over the +-300 mV staircase in build/logic/rastim_logic.vcd
+
+It compares 364 conversions, with 0 failures and 0 unknown bits after reset.
+
+### Planted faults of this part
+
+| patch | slip | caught by |
+|---|---|---|
+| `tests/faults/bias_unit_missing.patch` | the second unit of the NMOS bias reference is left out, so every fixed source carries about twice its current | `model_sndr`: 25.89 dB at tt and 20.92 dB at ss_cold on a patched copy, with the sensitivity down to 1.34 ps/mV at tt |
+| `tests/faults/logic_halving_shift.patch` | the wide range halves the signed sum with `>>` in place of `>>>` | `logic_bench`: 30 failures on a patched copy |
