@@ -15,7 +15,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VCM = 0.85
 EDGES = ("FP", "FN", "RP", "RN")
 
-# Both modes as the specification runs them
+# Ranges: clock period, full-scale input and warm-up conversions of the staircase
+# The wide staircase is clocked at 20 ns, not 40 ns, because its last edge comes within 6 ns
+# of CK and each simulated nanosecond of the staircase deck costs about 0.5 s of CPU.
 MODES = {
     0: {"name": "narrow", "period": 10e-9, "full_mv": 300.0, "warmup": 1},
     1: {"name": "wide", "period": 20e-9, "full_mv": 400.0, "warmup": 1},
@@ -121,6 +123,10 @@ def ngspice(path, directory, outputs):
     for marker in ("Error", "error:", "Timestep too small", "simulation(s) aborted"):
         if marker in text:
             raise BenchError(f"ngspice reported '{marker}' in {log_path}")
+
+    # A transient fallback leaves latches unsettled, so the deck's start does not count
+    if "Transient op started" in text:
+        raise BenchError(f"{log_path}: the operating point was found only by the transient fallback")
     for output in outputs:
         target = os.path.join(directory, output)
         if not os.path.isfile(target) or os.path.getsize(target) == 0:
@@ -380,7 +386,9 @@ def main():
                     f"vinn vinn_s 0 pwl(\n{pwl([n for _, n in levels], period)}\n")
         wave = f"model_{setting['name']}.txt"
         path = deck("model_vtc.sp", f"model_{setting['name']}.sp", directory,
-                    params={"period": f"{period * 1e9:g}n", "first": f"{FIRST_CK * 1e9:g}n", "range": mode, "cen": f"{switch_load * 1e15:.2f}f"}, extra=stimulus,
+                    params={"period": f"{period * 1e9:g}n", "first": f"{FIRST_CK * 1e9:g}n", "range": mode,
+                            "cen": f"{switch_load * 1e15:.2f}f"},
+                    extra=stimulus,
                     substitute={"STOP": f"{stop * 1e9:g}n", "WAVE": wave})
         ngspice(path, directory, [wave])
         measured[mode] = conversion_edges(os.path.join(directory, wave), vdd, mode)
