@@ -276,20 +276,22 @@ module rastim_model (
     endtask
 
     // Trapezoidal steps, with the edge placed inside its step by the charge still missing
-    task automatic remove(input int node, input real last);
-        real previous, share;
+    // A stage launched inside a step counts only the part of the step after its launch.
+    task automatic remove(input int node, input real last, input real began);
+        real previous, span, share;
+        span = $realtime - (launched[node] > began ? launched[node] : began);
         previous = removed[node];
-        removed[node] = previous + 0.5 * STEP_PS * (last + current[node]);
+        removed[node] = previous + 0.5 * span * (last + current[node]);
         if (removed[node] >= charge[node][mode]) begin
             share = (charge[node][mode] - previous) / (removed[node] - previous);
             active[node] = 0;
-            fire(node, $realtime - (1.0 - share) * STEP_PS + fixed_ps[node][mode]
-                       + jitter(node < RP ? F : R));
+            fire(node, $realtime - (1.0 - share) * span + fixed_ps[node][mode] + jitter(node < RP ? F : R));
         end
     endtask
 
     initial begin : integrate
         real last[4];
+        real began;
 
         forever begin
             wait (active[FP] | active[FN] | active[RP] | active[RN]);
@@ -297,18 +299,19 @@ module rastim_model (
             present_currents();
             for (int node = 0; node < 4; node++)
                 last[node] = current[node];
+            began = $realtime;
             #(STEP_PS);
             settle();
             present_currents();
 
             if (active[FP])
-                remove(FP, last[FP]);
+                remove(FP, last[FP], began);
             if (active[FN])
-                remove(FN, last[FN]);
+                remove(FN, last[FN], began);
             if (active[RP])
-                remove(RP, last[RP]);
+                remove(RP, last[RP], began);
             if (active[RN])
-                remove(RN, last[RN]);
+                remove(RN, last[RN], began);
         end
     end
 

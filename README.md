@@ -246,12 +246,12 @@ Run it at one corner with `make model-bench`, or at the three corners with
 
 | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| SNDR, model | at least 25 dB (stretch 31 dB) | 32.55 dB | 27.99 dB | 35.52 dB |
+| SNDR, model | at least 25 dB (stretch 31 dB) | 32.57 dB | 27.99 dB | 35.54 dB |
 | code span of the sine | | −20 to 19 | −12 to 11 | −27 to 26 |
-| sensitivity, narrow, transistors / model | | 2.955 / 3.052 ps/mV | 2.747 / 2.812 | 2.955 / 3.061 |
+| sensitivity, narrow, transistors / model | | 2.955 / 3.053 ps/mV | 2.747 / 2.812 | 2.955 / 3.061 |
 | sensitivity, wide, transistors / model | | 4.234 / 4.243 ps/mV | 4.175 / 4.191 | 4.016 / 4.020 |
-| sensitivity error, worse range | at most 5% | 3.30% | 2.39% | 3.59% |
-| CPU of the simulations | | 106 s | 104 s | 105 s |
+| sensitivity error, worse range | at most 5% | 3.30% | 2.39% | 3.60% |
+| CPU of the simulations | | 115 s | 114 s | 115 s |
 
 The stretch SNDR of 31 dB is missed at ss_cold, where the slow ring leaves ±12 codes.
 In the wide range, where the columns have settled before each conversion, the model's full-scale widths lie within 0.6% of the transistors'.
