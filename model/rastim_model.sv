@@ -24,6 +24,8 @@ module rastim_model (
     localparam real COLUMN_OHM = 2.0e3;
     localparam real COLUMN_FARAD = 500.0e-15;
     localparam real STEP_PS = 20.0;
+
+    // BOTH rises a little after the ring freezes, so that the mid capture never races its last step
     localparam real BOTH_DELAY_PS = 10.0;
 
     localparam int F = 0;
