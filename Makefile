@@ -2,26 +2,22 @@
 
 CELLS := bias clock fstage rstage xnor gate order ring
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-SCHEMATICS := $(CELLS:%=xschem/rastim_%.sch)
 NETLISTS := $(CELLS:%=build/spice/rastim_%.spice)
 STIMULI := lin100 lin25 cmshift chain chain25 zerocross power vtc tdc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all schematics netlists stimuli logic cosim layout layout-png test test-measure test-logic signoff check staircase crossed clean
+.PHONY: all netlists stimuli logic cosim layout layout-png test test-measure test-logic signoff check staircase crossed clean
 all: netlists logic cosim stimuli layout
 
-schematics: $(SCHEMATICS)
 netlists: $(NETLISTS)
 stimuli: $(STIMULI:%=build/stimulus/%.inc)
 
-# draw leaf schematics from their device tables
-xschem/%.sch: xschem/src/%.cells tools/draw_schematic.py
-	python3 tools/draw_schematic.py $< --out xschem
-
-# netlist each leaf; xschem comments out the top subcircuit lines
+# netlist each drawn cell with the stages it instances; xschem comments out the top subcircuit lines
+build/spice/rastim_ring.spice: xschem/rastim_ring_stage.sch xschem/rastim_ring_stage.sym
+build/spice/rastim_clock.spice: xschem/rastim_delay_stage.sch xschem/rastim_delay_stage.sym
 build/spice/%.spice: xschem/%.sch
 	@mkdir -p build/spice $(HOME)/.xschem
-	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o build/spice $<
+	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o build/spice $<
 	sed -i 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' $@
 	@grep -q '^\.subckt' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
