@@ -131,8 +131,10 @@ Findings R1 to R10 come from that review, and C1 to C5 from the check of the rev
    * - R6
      - The leaf schematics are written by a script, not drawn.
      - medium
-     - Not made yet.
-     - Pending (``drawn_schematics``).
+     - Every leaf cell is drawn in xschem with its stacks upright and a reason beside each size.
+       The ring and the delay line instance one stage cell each, drawn once.
+       Each netlist equals the one it replaced (``doc/schematics.rst``).
+     - netgen comparison of the old and new netlists, recorded in ``doc/schematics.rst``.
    * - R7
      - Start-up is preset in every bench.
      - medium

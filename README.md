@@ -143,7 +143,7 @@ Run the tests (measurement tests, logic test, then `signoff run` on each configu
 
     make check
 
-`make all` builds everything from source: the leaf schematics from their device tables, their netlists, the logic and its co-simulation image, the bench stimuli and the drawn core with the netlist that LVS compares it with.
+`make all` builds everything from source: the netlists of the drawn schematics, the logic and its co-simulation image, the bench stimuli and the drawn core with the netlist that LVS compares it with.
 `make layout` draws the VTC core alone, and `make crossed` runs the transfer and TDC benches at the crossed corners.
 
 ## Layout of the repository
@@ -151,12 +151,12 @@ Run the tests (measurement tests, logic test, then `signoff run` on each configu
 | folder | contents |
 |---|---|
 | `layout/` | the Magic script that draws the VTC core |
-| `xschem/` | leaf cells as xschem schematics, written from the device tables in `xschem/src/` by `tools/draw_schematic.py` |
+| `xschem/` | the eight leaf cells drawn in xschem, and the ring and delay stages that the ring and the clock instance (see `doc/schematics.rst`) |
 | `spice/` | the VTC (`rastim_vtc`) and the top level (`rastim`) |
 | `rtl/` | lap counters, captures and encoder in SystemVerilog, with its synthesis script |
 | `benches/` | ngspice benches of the sign-off configuration |
 | `scripts/measure.py` | pulse-width, linearity, code, start-up and TDC measurements used by the benches |
-| `tools/` | the schematic writer, and the stimulus writers of the staircases (`stair.py`) and of the TDC's pulse pairs (`windows.py`) |
+| `tools/` | the stimulus writers of the staircases (`stair.py`) and of the TDC's pulse pairs (`windows.py`), and the layout picture (`layout_png.py`) |
 | `tests/` | measurement tests, the logic test, the planted faults and the crossed-corner configuration |
 | `signoff/` | the locked limits, the configuration of the specification, the drawn core's configuration and the pending list |
 | `doc/` | design review and design failures |
