@@ -93,13 +93,13 @@ N -720 -330 -720 330 {lab=GDM}
 N -720 120 -460 120 {lab=GDM}
 C {lab_pin.sym} -720 120 0 1 {name=l31 lab=GDM}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} -440 120 0 0 {name=MSD l=0.26u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 -360 0 0 {name=MPB l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 -240 0 0 {name=MPS l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 120 0 0 {name=MSW l=0.26u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} -440 120 0 0 {name=MSD l=0.26u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 360 0 0 {name=MIN l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -149,10 +149,10 @@ N -80 360 -80 390 {lab=VSS}
 N 200 390 200 480 {lab=VSS}
 N 200 360 200 390 {lab=VSS}
 
+C {sg13g2_pr/cap_cmim.sym} 820 0 0 0 {name=CL model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 460 0 0 0 {name=CR model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 120 0 0 {name=MRG l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/cap_cmim.sym} 820 0 0 0 {name=CL model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
 T {19 fF for the wide range,
 1.37 times the narrow
 load in total} 560 -40 0 0 0.2 0.2 {}
