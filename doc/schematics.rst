@@ -100,4 +100,5 @@ For the ring and the clock, the stages were first flattened with each stage net 
      - 102
      - identical
 
-The flat cells keep every device name and internal net name, and their port lists are unchanged, so the layout script and LVS of the drawn core read them as before.
+The device entries of the six flat cells are kept in the order of the replaced netlists, so their netlists are the same byte for byte (``cmp`` reports no difference).
+They keep every device name and internal net name, and their port lists are unchanged, so the layout script and LVS of the drawn core read them as before.

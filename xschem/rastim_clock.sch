@@ -37,6 +37,15 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 600 -1360 0 0 {name=MCB2P l=0.13u w=8u ng=1 m=1 m
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -640 0 0 {name=MCB2N l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {rastim_delay_stage.sym} 400 0 0 0 {name=x1}
+C {rastim_delay_stage.sym} 640 0 0 0 {name=x2}
+C {rastim_delay_stage.sym} 880 0 0 0 {name=x3}
+C {rastim_delay_stage.sym} 1120 0 0 0 {name=x4}
+C {rastim_delay_stage.sym} 1360 0 0 0 {name=x5}
+C {rastim_delay_stage.sym} 1600 0 0 0 {name=x6}
+C {rastim_delay_stage.sym} 1840 0 0 0 {name=x7}
+C {rastim_delay_stage.sym} 2080 0 0 0 {name=x8}
+C {rastim_delay_stage.sym} 2320 0 0 0 {name=x9}
 T {first stage of
 a taper} 390 -1390 0 0 0.2 0.2 {}
 T {taper} 390 -660 0 0 0.2 0.2 {}
@@ -78,13 +87,13 @@ N 1020 -610 1020 -640 {lab=VSS}
 N 1020 -1330 1020 -670 {lab=RANGEB}
 N 1020 -1000 1120 -1000 {lab=RANGEB}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -1000 0 0 {name=MTN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -1000 2 1 {name=MTN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -1000 0 0 {name=MTW2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -1000 0 0 {name=MTN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -1000 2 1 {name=MTW1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -1000 0 0 {name=MTW2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {narrow tap after five stages,
 a transmission gate} 1380 -1240 0 0 0.2 0.2 {}
@@ -229,7 +238,6 @@ N 4320 -1000 4420 -1000 {lab=RST}
 
 C {lab_pin.sym} 240 0 0 0 {name=l30 lab=CK}
 N 240 0 320 0 {lab=CK}
-C {rastim_delay_stage.sym} 400 0 0 0 {name=x1}
 N 380 -100 380 -180 {lab=VDD}
 N 420 -100 420 -140 {lab=VBP}
 N 380 100 380 180 {lab=VSS}
@@ -237,7 +245,6 @@ N 420 100 420 140 {lab=VBN}
 N 480 0 520 0 {lab=D1}
 N 520 0 560 0 {lab=D1}
 C {lab_pin.sym} 520 0 0 1 {name=l31 lab=D1}
-C {rastim_delay_stage.sym} 640 0 0 0 {name=x2}
 N 620 -100 620 -180 {lab=VDD}
 N 660 -100 660 -140 {lab=VBP}
 N 620 100 620 180 {lab=VSS}
@@ -245,7 +252,6 @@ N 660 100 660 140 {lab=VBN}
 N 720 0 760 0 {lab=D2}
 N 760 0 800 0 {lab=D2}
 C {lab_pin.sym} 760 0 0 1 {name=l32 lab=D2}
-C {rastim_delay_stage.sym} 880 0 0 0 {name=x3}
 N 860 -100 860 -180 {lab=VDD}
 N 900 -100 900 -140 {lab=VBP}
 N 860 100 860 180 {lab=VSS}
@@ -253,7 +259,6 @@ N 900 100 900 140 {lab=VBN}
 N 960 0 1000 0 {lab=D3}
 N 1000 0 1040 0 {lab=D3}
 C {lab_pin.sym} 1000 0 0 1 {name=l33 lab=D3}
-C {rastim_delay_stage.sym} 1120 0 0 0 {name=x4}
 N 1100 -100 1100 -180 {lab=VDD}
 N 1140 -100 1140 -140 {lab=VBP}
 N 1100 100 1100 180 {lab=VSS}
@@ -261,7 +266,6 @@ N 1140 100 1140 140 {lab=VBN}
 N 1200 0 1240 0 {lab=D4}
 N 1240 0 1280 0 {lab=D4}
 C {lab_pin.sym} 1240 0 0 1 {name=l34 lab=D4}
-C {rastim_delay_stage.sym} 1360 0 0 0 {name=x5}
 N 1340 -100 1340 -180 {lab=VDD}
 N 1380 -100 1380 -140 {lab=VBP}
 N 1340 100 1340 180 {lab=VSS}
@@ -269,7 +273,6 @@ N 1380 100 1380 140 {lab=VBN}
 N 1440 0 1480 0 {lab=D5}
 N 1480 0 1520 0 {lab=D5}
 C {lab_pin.sym} 1480 0 0 1 {name=l35 lab=D5}
-C {rastim_delay_stage.sym} 1600 0 0 0 {name=x6}
 N 1580 -100 1580 -180 {lab=VDD}
 N 1620 -100 1620 -140 {lab=VBP}
 N 1580 100 1580 180 {lab=VSS}
@@ -277,7 +280,6 @@ N 1620 100 1620 140 {lab=VBN}
 N 1680 0 1720 0 {lab=D6}
 N 1720 0 1760 0 {lab=D6}
 C {lab_pin.sym} 1720 0 0 1 {name=l36 lab=D6}
-C {rastim_delay_stage.sym} 1840 0 0 0 {name=x7}
 N 1820 -100 1820 -180 {lab=VDD}
 N 1860 -100 1860 -140 {lab=VBP}
 N 1820 100 1820 180 {lab=VSS}
@@ -285,7 +287,6 @@ N 1860 100 1860 140 {lab=VBN}
 N 1920 0 1960 0 {lab=D7}
 N 1960 0 2000 0 {lab=D7}
 C {lab_pin.sym} 1960 0 0 1 {name=l37 lab=D7}
-C {rastim_delay_stage.sym} 2080 0 0 0 {name=x8}
 N 2060 -100 2060 -180 {lab=VDD}
 N 2100 -100 2100 -140 {lab=VBP}
 N 2060 100 2060 180 {lab=VSS}
@@ -293,7 +294,6 @@ N 2100 100 2100 140 {lab=VBN}
 N 2160 0 2200 0 {lab=D8}
 N 2200 0 2240 0 {lab=D8}
 C {lab_pin.sym} 2200 0 0 1 {name=l38 lab=D8}
-C {rastim_delay_stage.sym} 2320 0 0 0 {name=x9}
 N 2300 -100 2300 -180 {lab=VDD}
 N 2340 -100 2340 -140 {lab=VBP}
 N 2300 100 2300 180 {lab=VSS}

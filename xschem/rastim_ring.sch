@@ -44,17 +44,17 @@ C {lab_pin.sym} 160 -200 0 0 {name=l1 lab=ENB}
 C {lab_pin.sym} 160 -160 0 0 {name=l2 lab=RSTB}
 C {lab_pin.sym} 160 200 0 0 {name=l3 lab=ENI}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -1360 0 0 {name=MEP1P l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -640 0 0 {name=MEP1N l=0.13u w=1.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6.46e-13 ad=6.46e-13 ps=4.48e-06 pd=4.48e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -1360 0 0 {name=MEP2P l=0.13u w=6.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.176e-12 ad=2.176e-12 ps=1.348e-05 pd=1.348e-05
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -1360 0 0 {name=MEP1P l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -640 0 0 {name=MEP2N l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -1360 0 0 {name=MEP3P l=0.13u w=30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.02e-11 ad=1.02e-11 ps=6.068e-05 pd=6.068e-05
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -1360 0 0 {name=MEP2P l=0.13u w=6.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.176e-12 ad=2.176e-12 ps=1.348e-05 pd=1.348e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -640 0 0 {name=MEP3N l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -1360 0 0 {name=MEP3P l=0.13u w=30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.02e-11 ad=1.02e-11 ps=6.068e-05 pd=6.068e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {its ratios set the
 edges of ENB against
@@ -96,21 +96,21 @@ N 920 -610 920 -640 {lab=VSS}
 N 920 -1330 920 -670 {lab=ENB}
 N 920 -1000 1040 -1000 {lab=ENB}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -1360 0 0 {name=MEN1P l=0.13u w=3.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.292e-12 ad=1.292e-12 ps=8.28e-06 pd=8.28e-06
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -640 0 0 {name=MEN1N l=0.13u w=1.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=6.46e-13 ad=6.46e-13 ps=4.48e-06 pd=4.48e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -1360 0 0 {name=MEN2P l=0.13u w=7.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.55e-12 ad=2.55e-12 ps=1.568e-05 pd=1.568e-05
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -1360 0 0 {name=MEN1P l=0.13u w=3.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.292e-12 ad=1.292e-12 ps=8.28e-06 pd=8.28e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -640 0 0 {name=MEN2N l=0.13u w=3.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.292e-12 ad=1.292e-12 ps=8.28e-06 pd=8.28e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -1360 0 0 {name=MEN3P l=0.13u w=11u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.74e-12 ad=3.74e-12 ps=2.268e-05 pd=2.268e-05
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -1360 0 0 {name=MEN2P l=0.13u w=7.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.55e-12 ad=2.55e-12 ps=1.568e-05 pd=1.568e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -640 0 0 {name=MEN3N l=0.13u w=5.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.87e-12 ad=1.87e-12 ps=1.168e-05 pd=1.168e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -1360 0 0 {name=MEN4P l=0.13u w=18u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=6.12e-12 ad=6.12e-12 ps=3.668e-05 pd=3.668e-05
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -1360 0 0 {name=MEN3P l=0.13u w=11u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.74e-12 ad=3.74e-12 ps=2.268e-05 pd=2.268e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -640 0 0 {name=MEN4N l=0.13u w=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.06e-12 ad=3.06e-12 ps=1.868e-05 pd=1.868e-05
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -1360 0 0 {name=MEN4P l=0.13u w=18u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=6.12e-12 ad=6.12e-12 ps=3.668e-05 pd=3.668e-05
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {taper} 1390 -1390 0 0 0.2 0.2 {}
 T {four stages here against
@@ -164,9 +164,9 @@ N 2220 -610 2220 -640 {lab=VSS}
 N 2220 -1330 2220 -670 {lab=ENI}
 N 2220 -1000 2340 -1000 {lab=ENI}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -1360 0 0 {name=MRSP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -640 0 0 {name=MRSN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -1360 0 0 {name=MRSP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {drives six small gates} 2690 -1390 0 0 0.2 0.2 {}
 T {drives six small gates} 2690 -660 0 0 0.2 0.2 {}

@@ -60,9 +60,9 @@ N 20 300 20 330 {lab=N}
 N 20 390 20 480 {lab=VSS}
 N 20 360 20 390 {lab=VSS}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 -240 0 0 {name=MRP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 240 0 0 {name=MRN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 -240 0 0 {name=MRP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {presets to 1 within
 1 ns at ss_cold from
@@ -86,13 +86,13 @@ N 360 0 500 0 {lab=OUT}
 N 500 0 640 0 {lab=OUT}
 N 500 0 500 -120 {lab=OUT}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 -360 0 0 {name=MB1P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 360 0 0 {name=MB1N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -360 0 0 {name=MB2P l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 -360 0 0 {name=MB1P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 360 0 0 {name=MB2N l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -360 0 0 {name=MB2P l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {minimum first buffer,
 a small load on the ring} 750 -390 0 0 0.2 0.2 {}
