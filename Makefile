@@ -6,6 +6,9 @@ NETLISTS := $(CELLS:%=build/spice/rastim_%.spice)
 STIMULI := lin100 lin25 cmshift chain chain25 zerocross power vtc tdc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# a half-written netlist must not look up to date
+.DELETE_ON_ERROR:
+
 .PHONY: all netlists stimuli logic cosim layout layout-png test test-measure test-logic signoff check staircase crossed clean
 all: netlists logic cosim stimuli layout
 
@@ -20,6 +23,7 @@ build/spice/%.spice: xschem/%.sch
 	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o build/spice $<
 	sed -i 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' $@
 	@grep -q '^\.subckt' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "a symbol of $< was not found"; rm -f $@; exit 1; }
 
 # drawn VTC core and the netlist that LVS compares it with
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -100,5 +100,6 @@ For the ring and the clock, the stages were first flattened with each stage net 
      - 102
      - identical
 
-The device entries of the six flat cells are kept in the order of the replaced netlists, so their netlists are the same byte for byte (``cmp`` reports no difference).
+The device entries of every schematic are kept in the order of the replaced netlists.
+The netlists of the six flat cells are therefore the same byte for byte (``cmp`` reports no difference), and the ring and the clock flatten to the old order of their transistors.
 They keep every device name and internal net name, and their port lists are unchanged, so the layout script and LVS of the drawn core read them as before.
