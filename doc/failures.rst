@@ -336,3 +336,65 @@ The waveforms of this crossing have not been read yet.
 
 Fix: not made.
 The case is on the pending list.
+
+Wire-load labels in the drawn schematics
+----------------------------------------
+
+The first drawn leaf schematics placed the estimated wire loads in a labelled row under each cell, and their netlists differed from the ones they replaced.
+
+Cause: an xschem label joins only the wire it touches, so each label on the wire-load row made a new net instead of loading the drawn one.
+
+Fix: every internal net that carries a wire load is also labelled on its drawn wire, and netgen matches each new netlist with the one it replaced (see the schematics record).
+
+Stage symbols not found
+-----------------------
+
+The ring and clock netlists held "IS MISSING" in place of the stage instances, and the build went on.
+
+Cause: the kit's xschemrc does not search the schematic's own folder for symbols.
+
+Fix: the Makefile sets XSCHEM_USER_LIBRARY_PATH to the project's xschem folder, fails on a netlist with a missing symbol, and deletes a half-written netlist.
+
+Device order and the drawn core
+-------------------------------
+
+With the devices of the drawn leaf schematics in a new order, the drawn core grew from 8,580 to 8,612 um2.
+
+Cause: the layout script places the devices in the order of the leaf netlists.
+
+Fix: the device entries of each schematic follow the order of the netlist it replaced, so the flat leaf netlists are byte for byte the same.
+The mid-capture margin of ``tdc`` at tt still moved from 38.2 to 45.9 ps with the order of the ring's elements alone, so that figure carries about 7 ps of numerical noise.
+
+Model bench decks
+-----------------
+
+The model bench's first decks stopped in several ways, each met in ``signoff sim signoff/rastim.toml model --corner tt``:
+
+- ``ngspice -b`` returned 1 on decks with a control block only, so each control block now ends in ``quit``.
+- ``.noise`` stopped because the input source had no AC value, so the source now carries ``ac 1``.
+- The VTC deck with the running ring cost about 1.9 s of CPU for each simulated ns, so the ring is replaced there by its measured EN load, and the tap loads go with it.
+
+Column settling in the model
+----------------------------
+
+The first model left 12 mV of a 300 mV step unsettled at 100 MS/s where the transistor bench settled further, and its full-scale widths differed.
+
+Cause: the column's time constant is 2 kOhm times 785 fF, not 500 fF, because the gates of the two input devices on each line add about 285 fF.
+
+Fix: the model bench measures that gate load by an AC run at its corner and the model adds it to the column.
+
+Model fit near mid-scale
+------------------------
+
+A cubic fit of the starving current taken between 0.85 and 0.99 V read 12 % low at +-300 mV.
+
+Fix: the calibration levels lie at the ends of the half-input range.
+
+Stage launch inside an integration step
+---------------------------------------
+
+R edges came up to 20 ps early in the model.
+
+Cause: a stage launched inside the model's 20 ps integration step counted the whole step.
+
+Fix: it counts only the part of the step after its launch.
