@@ -70,66 +70,66 @@ module rastim_logic (
             laps_fall <= laps_fall + 3'd1;
 
     // Mid capture
-    logic [12:0] mid_flips;
+    // It holds until the code register has read it, because the next BOTH comes only after
+    // the next CK rise. A toggle marks each capture, so the flag survives RST.
+    logic [12:0] mid_taps;
     logic [2:0]  mid_rise, mid_fall;
-    logic        both_seen;
+    logic        mid_toggle;
 
     always_ff @(posedge both or negedge reset_b)
         if (!reset_b) begin
-            mid_flips <= '0;
-            mid_rise  <= '0;
-            mid_fall  <= '0;
+            mid_taps   <= '0;
+            mid_rise   <= '0;
+            mid_fall   <= '0;
+            mid_toggle <= 1'b0;
         end else begin
-            mid_flips <= tap ^ START;
-            mid_rise  <= laps_rise;
-            mid_fall  <= laps_fall;
+            mid_taps   <= tap;
+            mid_rise   <= laps_rise;
+            mid_fall   <= laps_fall;
+            mid_toggle <= ~mid_toggle;
         end
 
-    always_ff @(posedge both or negedge clear_b)
-        if (!clear_b)
-            both_seen <= 1'b0;
-        else
-            both_seen <= 1'b1;
-
     // End capture
-    // RST clears the ring, the counters and the flag after CK falls, so keep all of them here.
-    logic [12:0] end_flips, lead_flips;
-    logic [2:0]  end_rise, end_fall, lead_rise, lead_fall;
-    logic        lead_sign, trail_sign, lead_seen;
+    // RST clears the ring, the counters and the order flip-flops after CK falls, so keep all of them here.
+    logic [12:0] end_taps;
+    logic [2:0]  end_rise, end_fall;
+    logic        lead_sign, trail_sign;
 
     always_ff @(negedge ck or negedge reset_b)
         if (!reset_b) begin
-            end_flips  <= '0;
+            end_taps   <= '0;
             end_rise   <= '0;
             end_fall   <= '0;
-            lead_flips <= '0;
-            lead_rise  <= '0;
-            lead_fall  <= '0;
             lead_sign  <= 1'b0;
             trail_sign <= 1'b0;
-            lead_seen  <= 1'b0;
         end else begin
-            end_flips  <= tap ^ START;
+            end_taps   <= tap;
             end_rise   <= laps_rise;
             end_fall   <= laps_fall;
-            lead_flips <= mid_flips;
-            lead_rise  <= mid_rise;
-            lead_fall  <= mid_fall;
             lead_sign  <= sl;
             trail_sign <= sr;
-            lead_seen  <= both_seen;
         end
 
     // Signed sum
     // T = s_L*N_L + s_R*(N_T - N_L) is s_R*N_T when the signs agree and s_R*(N_T - 2*N_L) when
     // they differ. For a negative s_R, the negation and the mid-riser offset fold into an inversion.
-    count_t total, lead, span, sum, scaled;
-    logic [5:0] next_code;
+    // Without a mid capture N_L is taken as N_T, so the code is s_L*N_T.
+    // The sum is then N_T or its inversion plus a term from the mid capture alone, which is
+    // ready long before CK falls. This keeps one adder on the path from the end capture.
+    logic        read_toggle, lead_seen, opposite, invert;
+    count_t      total, lead, lead_term, sum, scaled;
+    logic [5:0]  next_code;
 
-    assign total  = ring_count(end_flips, end_rise, end_fall);
-    assign lead   = lead_seen ? ring_count(lead_flips, lead_rise, lead_fall) : total;
-    assign span   = lead_sign == trail_sign ? total : total - (lead <<< 1);
-    assign sum    = trail_sign ? span - count_t'(!lead_sign) : ~span + count_t'(lead_sign);
+    assign lead_seen = mid_toggle != read_toggle;
+    assign opposite  = lead_seen && lead_sign != trail_sign;
+    assign invert    = lead_seen ? !trail_sign : !lead_sign;
+
+    // The term is 2*N_L + 1 for a positive lead and its inversion, -2*N_L - 1, for a negative one
+    assign lead      = ring_count(mid_taps ^ START, mid_rise, mid_fall);
+    assign lead_term = opposite ? {lead[8:0] ^ {9{!lead_sign}}, 1'b1} : '0;
+
+    assign total  = ring_count(end_taps ^ START, end_rise, end_fall);
+    assign sum    = (invert ? ~total : total) + lead_term;
     assign scaled = range ? sum >>> 1 : sum;
 
     // Saturate to six bits
@@ -138,9 +138,12 @@ module rastim_logic (
 
     // Code register
     always_ff @(posedge ck or negedge reset_b)
-        if (!reset_b)
-            code <= '0;
-        else
-            code <= next_code;
+        if (!reset_b) begin
+            code        <= '0;
+            read_toggle <= 1'b0;
+        end else begin
+            code        <= next_code;
+            read_toggle <= mid_toggle;
+        end
 
 endmodule
