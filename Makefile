@@ -115,3 +115,8 @@ check: test signoff
 
 clean:
 	rm -rf build
+
+# logic through the stock OpenROAD flow, timed at the slow and fast corners
+.PHONY: flow
+flow:
+	sh flow/run_flow.sh
