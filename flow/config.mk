@@ -18,8 +18,8 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export SYNTH_ARGS = -noabc
 
 # Place the power ring 20 um inside the die, around a core of over 100 um
-export DIE_AREA  = 0 0 160 160
-export CORE_AREA = 20 20 140 140
+export DIE_AREA  = 0 0 200 200
+export CORE_AREA = 20 20 180 180
 
 # Keep the clock trees within the Liberty fanout limit of 8
 export CTS_CLUSTER_SIZE = 8

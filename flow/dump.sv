@@ -1,8 +1,9 @@
-// Rastim logic activity dump
+// Rastim routed logic activity dump
 
+// Dump the pins of every cell, so that the power report finds each one
 module flow_dump;
     initial begin
-        $dumpfile("tb_rastim_logic.vcd");
-        $dumpvars(1, tb_rastim_logic.dut);
+        $dumpfile("routed.vcd");
+        $dumpvars(2, tb_rastim_logic.dut);
     end
 endmodule

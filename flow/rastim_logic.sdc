@@ -17,12 +17,14 @@ create_clock -name both -period $ck_period -waveform [list 3.5 [expr {$ck_period
 # Ring tap clocking the lap counters
 create_clock -name ring -period $ring_period [get_ports {tap[12]}]
 
-# Time the ring against the captures by the quiet gap alone
-# The ring stops at least the quiet gap before CK falls and is reset only after CK falls, so its
-# paths into the CK and BOTH captures have a maximum delay and no hold check.
+# Time the ring against the captures by its own stops alone
+# The ring stops at least the quiet gap before CK falls and is reset only after CK falls. At the mid
+# capture the encoder reads only a counter clocked eleven stages or more before the ring stopped.
+# Neither kind of path has a hold check, because the ring moves again only in the next conversion.
 set tap_inputs [get_ports {tap[0] tap[1] tap[2] tap[3] tap[4] tap[5] tap[6] tap[7] tap[8] tap[9] tap[10] tap[11]}]
 set_input_delay 0 -clock ring $tap_inputs
-set_max_delay $quiet_gap -from [get_clocks ring] -to [get_clocks {ck both}]
+set_max_delay $quiet_gap -from [get_clocks ring] -to [get_clocks ck]
+set_max_delay [expr {11 * $ring_period / 26}] -from [get_clocks ring] -to [get_clocks both]
 set_false_path -hold -from [get_clocks ring] -to [get_clocks {ck both}]
 
 # Order flip-flops settle before the quiet gap and clear after CK falls

@@ -42,26 +42,37 @@ echo "flow: timing the slow and fast corners"
 report slow "$platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib" 1.786
 report fast "$platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib" 0.400
 
-# Take the logic bench's VCD, or else write one from the RTL testbench
-vcd=$root/build/logic/rastim_logic.vcd
-if [ ! -s "$vcd" ]; then
-    echo "flow: no logic bench VCD, writing one from tests/logic/tb_rastim_logic.sv"
-    vcd=$work/tb_rastim_logic.vcd
-    iverilog -g2012 -s tb_rastim_logic -s flow_dump -o "$work/tb_dump.vvp" \
-        "$root/tests/logic/tb_rastim_logic.sv" "$root/rtl/rastim_logic.sv" "$root/flow/dump.sv"
-    (cd "$work" && vvp -n tb_dump.vvp > tb_dump.log) || { tail -5 "$work/tb_dump.log"; exit 1; }
-fi
+# Simulate the routed netlist under the logic testbench, with cell functions from the Liberty file
+echo "flow: simulating the routed netlist under tests/logic/tb_rastim_logic.sv"
+TMPDIR=/tmp yosys -q -p "read_liberty -ignore_miss_func $platform/lib/sg13g2_stdcell_typ_1p20V_25C.lib; \
+    read_verilog $results/6_final.v; hierarchy -check -top rastim_logic; write_verilog -noattr $work/routed_cells.v"
+iverilog -g2012 -DGATE_NETLIST -s tb_rastim_logic -s flow_dump -o "$work/routed_tb.vvp" \
+    "$root/tests/logic/tb_rastim_logic.sv" "$work/routed_cells.v" "$root/flow/dump.sv"
+(cd "$work" && vvp -n routed_tb.vvp > routed_tb.log) || { tail -5 "$work/routed_tb.log"; echo "flow: the routed netlist failed the testbench"; exit 1; }
+tail -1 "$work/routed_tb.log"
 
-# Find the scope of the logic by its ports
-scope=$(awk '
-    $1 == "$scope" { depth++; path[depth] = $3 }
-    $1 == "$upscope" { depth-- }
-    $1 == "$var" && $5 == "reset_b" { p = path[1]; for (i = 2; i <= depth; i++) p = p "/" path[i]; found = p }
-    $1 == "$enddefinitions" { exit }
-    END { print found }' "$vcd")
-[ -n "$scope" ] || { echo "flow: no scope with reset_b in $vcd"; exit 1; }
-echo "flow: power at the typical corner with $vcd ($scope)"
-FLOW_VCD=$vcd FLOW_VCD_SCOPE=$scope report typical "$platform/lib/sg13g2_stdcell_typ_1p20V_25C.lib" 1.786
+# Take the logic bench's VCD where it covers the routed netlist, and the testbench's otherwise
+power() {
+    FLOW_VCD=$1 FLOW_VCD_SCOPE=$2 report typical "$platform/lib/sg13g2_stdcell_typ_1p20V_25C.lib" 1.786
+}
+given=$root/build/logic/rastim_logic.vcd
+if [ -s "$given" ]; then
+    scope=$(awk '
+        $1 == "$scope" { depth++; path[depth] = $3 }
+        $1 == "$upscope" { depth-- }
+        $1 == "$var" && $5 == "reset_b" { p = path[1]; for (i = 2; i <= depth; i++) p = p "/" path[i]; found = p }
+        $1 == "$enddefinitions" { exit }
+        END { print found }' "$given")
+    echo "flow: power at the typical corner with $given ($scope)"
+    if ! (power "$given" "$scope"); then
+        echo "flow: $given does not cover the routed netlist, so the testbench's activity is used"
+        echo "flow: power at the typical corner with the routed netlist under the testbench"
+        power "$work/routed.vcd" tb_rastim_logic/dut
+    fi
+else
+    echo "flow: power at the typical corner with the routed netlist under the testbench"
+    power "$work/routed.vcd" tb_rastim_logic/dut
+fi
 
 # Print the figures
 grep -h '^slack_slow_ns = ' "$work/report_slow.log"
