@@ -25,6 +25,12 @@ export CORE_AREA = 20 20 180 180
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
+# Build trees for CK and BOTH only
+# The lap counters take TAP12 straight, because a tree on it delays the counters that the mid
+# capture reads eleven stages later (0.1 ns more at the fast corner).
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers $(CTS_BUF_DISTANCE) \
+                  -sink_clustering_size $(CTS_CLUSTER_SIZE) -clk_nets {ck both}
+
 export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 

@@ -1,9 +1,10 @@
 # Rastim logic timing
 
 # Load the ring period of the corner being timed
-# The flow repairs with the slow period. The report loads one corner at a time and sets its own.
+# The report loads one corner at a time and sets its own. The flow loads both and takes the fast
+# period, so that it repairs the counters and the mid capture where they are tightest.
 if {![info exists ring_period]} {
-    set ring_period 1.786
+    set ring_period 0.400
 }
 set ck_period 10.0
 set quiet_gap 0.5

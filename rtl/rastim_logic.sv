@@ -130,8 +130,10 @@ module rastim_logic (
     assign lead_split = ring_split(mid_taps ^ START, mid_rise, mid_fall);
     assign lead = lead_split.base + (lead_split.subtract ? -count_t'(lead_split.ones) : count_t'(lead_split.ones));
 
+    // Rebuild the falling-edge count from its lowest bit
+    assign end_fall = end_fall_odd == end_rise[0] ? end_rise : end_rise - 3'd1;
+
     // Subtract the ones as their inversion plus one, and 2*N_L + 1 as the inversion of 2*N_L
-    assign end_fall  = end_fall_odd == end_rise[0] ? end_rise : end_rise - 3'd1;
     assign end_split = ring_split(end_taps ^ START, end_rise, end_fall);
     assign end_ones  = count_t'(end_split.ones) ^ {10{end_split.subtract}};
     assign total     = end_split.base + end_ones + count_t'(end_split.subtract);

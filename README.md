@@ -145,6 +145,7 @@ Run the tests (measurement tests, logic test, then `signoff run` on each configu
 
 `make all` builds everything from source: the leaf schematics from their device tables, their netlists, the logic and its co-simulation image, the bench stimuli and the drawn core with the netlist that LVS compares it with.
 `make layout` draws the VTC core alone, and `make crossed` runs the transfer and TDC benches at the crossed corners.
+`make flow` takes the logic through the stock OpenROAD flow and prints its slack, routing violations and power (see Logic and its flow).
 
 ## Layout of the repository
 
@@ -170,6 +171,74 @@ The co-simulation samples with no setup or hold, so the mid capture's margin is 
 The `power` bench keeps the standard-cell netlist at transistor level for its short run, so that the logic's power is counted.
 
 Every whole-chain bench starts from the operating point and runs warm-up conversions before its first measured level, and takes the stage delay from the tap transitions of one of its own long windows.
+
+## Logic and its flow
+
+### Captures
+
+The logic reads the ring twice in each conversion.
+At BOTH rising, the mid capture takes the raw taps and both lap counters, and it holds them until the code register has read them, because the next BOTH comes only after the next CK rise.
+At CK falling, the end capture takes the raw taps, the rising-edge lap count, the lowest bit of the falling-edge count and both order flip-flops.
+The ring has then been still for the quiet gap, so the falling-edge count is the rising-edge count or one less, and its lowest bit tells which.
+Both captures keep the raw taps and the XOR against the start state follows the registers, so a ring transition moves only the inputs of two capture flip-flops and, at stage 12, the lap counters.
+
+RST clears the ring, the lap counters and the order flip-flops while CK is low, and it would clear a flag set at BOTH as well.
+The mid capture therefore toggles a flip-flop of its own, and the code register keeps a copy of it.
+The mid capture belongs to the conversion being coded when the two differ.
+
+| clock | flip-flops |
+|---|---|
+| CK rising | code (6), copy of the toggle (1) |
+| CK falling | taps (13), rising-edge count (3), lowest bit of the falling-edge count (1), SL and SR (2) |
+| BOTH rising | taps (13), both lap counts (6), toggle (1) |
+| TAP12, both edges | lap counters (6) |
+
+### Code
+
+Each count is a lap base plus or minus the number of flipped stages, so that a bubble costs one count at most.
+The signed count T = s_L·N_L + s_R·(N_T − N_L) is s_L·N_T when the signs agree or BOTH did not rise, and s_R·(N_T − 2·N_L) when they differ.
+The logic forms N_T and N_T − 2·N_L − 1 without the signs, and the captured signs then choose one of them or its inversion, which gives the mid-riser code.
+The result is halved when RANGE = 1 and saturated to −32…+31 by checking the bits above the code for copies of the sign.
+
+### Power and the whole chain
+
+The `power` bench at tt (`signoff sim signoff/rastim.toml power --corner tt`) reads 375 uW for the logic as standard cells, against 468 uW with the second capture rank.
+In the same run the bias draws 44 uW, the clock 65 uW, the VTC 465 uW and the ring 251 uW, 1.201 mW in all.
+The `chain` bench at tt reads the same width and the same code at every level as the logic with the second capture rank (code error 4 LSB, 3 non-rising steps).
+
+### Flow
+
+`make flow` (or the `flow` bench of `signoff/rastim.toml`) takes `rtl/rastim_logic.sv` through the kit's stock OpenROAD flow from synthesis to detailed route, repairing at the slow and fast Liberty corners together, in `build/flow`.
+It then times the routed logic in OpenSTA with one corner loaded at a time, simulates the routed netlist under `tests/logic/tb_rastim_logic.sv` with cell functions taken from the Liberty file, and reports its power at the typical corner with that activity.
+A VCD of the logic bench at `build/logic/rastim_logic.vcd` is used in its place when it covers every pin of the routed netlist.
+It took 10 minutes on one core and 6.5 minutes on two.
+
+| constraint | value | reason |
+|---|---|---|
+| CK | 10 ns, falling at 5 ns | 100 MS/s |
+| BOTH | rising 3.5 ns after CK | the later leading edge (2.4 ns at ss_cold at the latest) and the delay of BOTH |
+| TAP12 | 1.786 ns at the slow corner, 0.400 ns at the fast corner | the `ring` bench at ss_cold, and the specification's floor on the ring period |
+| ring to the CK captures | at most 0.5 ns, no hold check | the quiet gap before CK falls |
+| ring to the BOTH captures | at most eleven stage delays, no hold check | the counter that the mid capture reads was clocked eleven stages before the ring stopped |
+| SL, SR | valid 0.5 ns before CK falls, held 1 ns after | the order flip-flops decide before the quiet gap and clear after CK falls |
+| RANGE | 1 ns after CK rises | |
+| RST, RESET_B | untimed | RST is released as CK rises, before the ring can move |
+| derate | 5% early and late | |
+
+The flow builds clock trees for CK and BOTH only, and the lap counters take TAP12 straight.
+With both corners loaded, the flow repairs at the fast ring period, where the counters and the mid capture are tightest.
+
+| figure | limit | routed |
+|---|---|---|
+| worst slack at the slow corner | at least 0 | −1.142 ns |
+| worst slack at the fast corner | at least 0 | −0.009 ns |
+| detailed-routing violations | 0 | 0 |
+| power at tt with the testbench's activity | | 867 uW |
+
+The slow corner misses on the path from the end capture at CK falling to the code register at CK rising, which has half a period for the count of ones, one carry chain and the saturation (about 6 ns at 1.08 V and 125 °C with the derate).
+Closing it needs either the code register one conversion later, which every whole-chain bench would read, or an encoder that finds the edge of the thermometer code instead of counting ones and so gives up its tolerance of bubbles.
+The fast corner misses by 9 ps on the paths from the lap counters to the mid capture, which must settle within eleven stage delays of the 400 ps floor on the ring period (169 ps), against 138 ps from the counter's clock to its output and a buffer that the repair placed after it.
+The routed power is higher than the transistor-level share because the testbench runs windows of up to 40 stages and the wide mode, and because the routed netlist carries input buffers, fanout buffers and the two clock trees, which the `power` bench does not simulate.
 
 ## Drawn VTC core
 
