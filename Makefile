@@ -139,3 +139,8 @@ model-bench: all
 
 test-model:
 	python3 -m pytest -v tests/test_model_bench.py
+
+# logic through the stock OpenROAD flow, timed at the slow and fast corners
+.PHONY: flow
+flow:
+	sh flow/run_flow.sh
