@@ -59,8 +59,9 @@ Bench names are those of ``signoff/rastim.toml``.
    * - 9
      - The lap counter's slack failed at the slow Liberty corner.
      - medium
-     - The flow will time each corner with its own ring period. The flow is not built yet.
-     - ``flow_slack_slow`` and ``flow_slack_fast`` (pending).
+     - The flow times each Liberty corner with its own ring period (400 ps at fast, 1,786 ps at slow), with a maximum delay from the ring to the CK captures of the 0.5 ns quiet gap and from a lap counter to the mid capture of eleven stage delays.
+       The lap counters now meet their own period at both corners, but the encoder between the end capture and the code register misses the slow corner by 1.14 ns, and a lap counter misses the mid capture at the fast corner by 9 ps.
+     - ``flow`` (``flow_slack_slow`` and ``flow_slack_fast``, pending with their figures).
    * - 10
      - BOTH rises again in the reset phase (A returns high while B is still high) and overwrites the leading count, which only matters when the two windows differ in sign.
      - high
@@ -126,7 +127,7 @@ Findings R1 to R10 come from that review, and C1 to C5 from the check of the rev
      - Power is over its limit.
      - medium
      - The top level has separate VDDA and VDDD pins, and the power bench gives each block its own supply and prints its share.
-       The structural saving in the logic is still to come.
+       The logic keeps one end-capture rank, captures the raw taps, and holds the mid capture until the code register reads it, which cut its share from 468 to 375 uW at tt.
      - ``power`` (``power_100``, pending, with the shares).
    * - R6
      - The leaf schematics are written by a script, not drawn.
@@ -175,7 +176,7 @@ Findings R1 to R10 come from that review, and C1 to C5 from the check of the rev
    * - C4
      - The power split does not close at 0.6 mW.
      - medium
-     - Not made yet; the logic's saving comes with the logic flow.
+     - In part. The logic dropped its second rank (73 to 52 flip-flops, 26 of them on CK) and now takes 375 uW at tt, against the 270 uW that the budget gives it.
      - ``power_100`` (pending).
    * - C5
      - BOTH is not always 300 ps wide.

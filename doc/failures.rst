@@ -398,3 +398,42 @@ R edges came up to 20 ps early in the model.
 Cause: a stage launched inside the model's 20 ps integration step counted the whole step.
 
 Fix: it counts only the part of the step after its launch.
+
+Encoder slack at the slow corner
+--------------------------------
+
+The routed logic missed its setup time at the slow Liberty corner (1.08 V, 125 C, 5 % derate) by 1.14 ns, on the path from the end capture at CK falling through the encoder to the code register at CK rising (``flow`` bench).
+
+Cause: that path has half a clock period for the ones count of the ring state, one carry chain and the saturation, about 6 ns at the slow corner.
+An earlier encoder, which took the signs before the sum, missed by 2.28 ns.
+
+Fix: in part.
+The sum is now formed without the signs, which select it or its inversion last, and the saturation checks the bits above the code instead of comparing with the limits.
+Rewrites of the same path landed between -0.96 and -1.46 ns before routing.
+The remaining fix is a pipeline that makes CODE one conversion later, which changes what every whole-chain bench reads, or an encoder that finds the ring's edge instead of counting ones, which gives up its tolerance of a bubble.
+The row stays on the pending list.
+
+Lap counter to mid capture at the fast corner
+---------------------------------------------
+
+A lap counter misses the mid capture by 9 ps at the fast corner, against a maximum delay of eleven stage delays at the 400 ps floor of the ring period (169 ps).
+
+Cause: the counter's clock-to-Q is 138 ps, and the repair at the slow period put buffers on the counters' outputs.
+
+Fix: in part.
+The flow repairs at the fast ring period, which took the miss from 150 ps to 9 ps, and builds no clock tree on TAP12, which would delay the counters.
+
+Routed logic power from the RTL's activity
+------------------------------------------
+
+OpenSTA read 7.2 mW for the routed logic with a VCD of the RTL, and 1.50 mW with the ring clock at its SDC period.
+
+Cause: the RTL's VCD annotated only 26 pins, and OpenSTA sets the clock-tree activity from the SDC period of each clock.
+
+Fix: the flow simulates the routed netlist under the logic testbench and dumps every cell pin, and re-creates the clocks at the periods found in that VCD before it reports power.
+
+Encoder rework and power
+------------------------
+
+Dropping two flip-flops on CK and forming the sum with a second adder raised the logic's share from 370.1 to 375.2 uW at tt (``power`` bench), because the adder switches more than the two flip-flops did.
+The rework stayed for its slack.
