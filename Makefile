@@ -144,3 +144,11 @@ test-model:
 .PHONY: flow
 flow:
 	sh flow/run_flow.sh
+
+# datasheet table and curves from the spec folder of a sign-off run
+RUN ?= build/signoff/rastim/spec
+.PHONY: datasheet
+datasheet: layout-png
+	@mkdir -p doc/plots
+	python3 tools/datasheet.py --run $(RUN) --config signoff/rastim.limits.toml --config signoff/rastim.toml \
+		--table doc/datasheet_rows.rst --plots doc/plots --spectrum $(RUN)/model/tt/model_sine.trace

@@ -437,3 +437,16 @@ Encoder rework and power
 
 Dropping two flip-flops on CK and forming the sum with a second adder raised the logic's share from 370.1 to 375.2 uW at tt (``power`` bench), because the adder switches more than the two flip-flops did.
 The rework stayed for its slack.
+
+Opposite-sign windows read -1 in the co-simulated logic
+-------------------------------------------------------
+
+In the clean-clone run after the logic's rework, every pair of windows of opposite sign in ``tdc`` read CODE = -1 at every corner, while the RTL test and the logic bench passed.
+
+Cause: the co-simulation passes an input to Icarus only when it changes, and every bench holds RESET_B low from time zero, so the flip-flops' asynchronous resets never saw an edge.
+The old logic cleared its mid-capture flag with RST in every conversion, but the rework marks each mid capture with a toggle that only RESET_B clears, so the toggle stayed unknown.
+An unknown CODE bit leaves the output bridge at half the supply, which the measurement reads as 1.
+
+Fix: the co-simulation wrapper gives the reset an edge in its first picoseconds.
+``tdc`` at tt then reads the same code as the old logic at each of its 36 pairs (``signoff sim signoff/rastim.toml tdc --corner tt``).
+In the circuit RESET_B is a level, so the standard-cell logic never had this fault.

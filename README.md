@@ -129,7 +129,7 @@ The run at commit 4bfe460 took 5314 s (the specification's rows 4751 s, the plan
 
 ## Commands
 
-You need the tools of the `chip` machine (ngspice, xschem, Yosys, Icarus Verilog) and the IHP SG13G2 kit under `$PDK_ROOT`.
+You need the tools of the `chip` machine (ngspice, xschem, Magic, netgen, Yosys, Icarus Verilog, OpenROAD and the stock OpenROAD flow under `$FLOW_HOME`) and the IHP SG13G2 kit under `$PDK_ROOT`.
 The sign-off command `signoff` is a tool that the project needs.
 Only a run whose last line reads SIGNOFF PASS is signed off.
 
@@ -146,6 +146,8 @@ Run the tests (measurement tests, logic test, then `signoff run` on each configu
 `make all` builds everything from source: the netlists of the drawn schematics, the logic and its co-simulation image, the bench stimuli and the drawn core with the netlist that LVS compares it with.
 `make layout` draws the VTC core alone, and `make crossed` runs the transfer and TDC benches at the crossed corners.
 `make flow` takes the logic through the stock OpenROAD flow and prints its slack, routing violations and power (see Logic and its flow).
+`make model-bench` runs the model bench at tt, and `make logic-bench` the logic bench around the model.
+`make datasheet` writes the datasheet's table and curves from the spec folder of a sign-off run (`RUN=build/signoff/rastim/spec` by default).
 
 ## Layout of the repository
 
@@ -157,12 +159,13 @@ Run the tests (measurement tests, logic test, then `signoff run` on each configu
 | `rtl/` | lap counters, captures and encoder in SystemVerilog, with its synthesis script |
 | `benches/` | ngspice benches of the sign-off configuration |
 | `scripts/measure.py` | pulse-width, linearity, code, start-up and TDC measurements used by the benches |
-| `tools/` | the stimulus writers of the staircases (`stair.py`) and of the TDC's pulse pairs (`windows.py`), and the layout picture (`layout_png.py`) |
+| `tools/` | the stimulus writers of the staircases (`stair.py`) and of the TDC's pulse pairs (`windows.py`), the layout picture (`layout_png.py`) and the datasheet's table and curves (`datasheet.py`) |
 | `tests/` | measurement tests, the logic test, the planted faults and the crossed-corner configuration |
 | `model/` | the real-number model, its run bench for the sign-off script, and its parameters at tt for the logic bench |
+| `flow/` | the script, configuration and constraints that take the logic through the stock OpenROAD flow |
 | `scripts/model_bench.py` | the model bench: block simulations at the corner, the parameter fit, the sine and the sensitivity comparison |
 | `signoff/` | the locked limits, the configuration of the specification, the drawn core's configuration and the pending list |
-| `doc/` | design review and design failures |
+| `doc/` | datasheet, design review, design failures and the record of the drawn schematics |
 
 ## Logic in the transistor benches
 
