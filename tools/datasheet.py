@@ -81,7 +81,10 @@ def margin(spec, figures):
         if "max" in spec and spec["max"] != 0:
             shares.append((spec["max"] - value) / abs(spec["max"]))
     if not shares:
-        return ""
+        # a limit of zero has no share: say whether it holds
+        held = all(("min" not in spec or value >= spec["min"]) and ("max" not in spec or value <= spec["max"])
+                   for value in figures)
+        return "met" if held else "unmet"
     worst = min(shares)
     return "unmet" if worst < 0 else f"{100 * worst:.0f} %"
 

@@ -24,24 +24,33 @@ The P pulse is Δ + Tr_P − Tf_P wide, the N pulse Δ + Tr_N − Tf_N, and the 
 
 ## Results
 
-The table holds the figures of the clean-clone run of `.ci/run` at commit 4bfe460 (`signoff run signoff/rastim.toml`).
-The VTC core is simulated from the capacitance-only extraction of its drawing, and every other block from its schematic (xschem leaf cells with estimated wire loads and junction areas, SPICE above them), with the logic co-simulated unless stated.
+The table holds the figures of the clean-clone run of `.ci/run` at commit c939b64 (`signoff run signoff/rastim.toml`).
+The VTC core is simulated from the capacitance-only extraction of its drawing, and every other block from its schematic (drawn xschem leaf cells with estimated wire loads and junction areas, SPICE above them), with the logic co-simulated unless stated.
 The `tdc` and `ring` benches instance the gating, order and ring cells directly, so their figures are schematic ones.
+The model's figures come from the real-number model with its parameters simulated at each corner, the logic rows from the RTL, and the flow rows from the routed logic.
 The margin is the distance of the worst corner from the limit, as a share of the limit.
 Rows that are not met are listed in `signoff/pending`, which CI prints.
+The datasheet (`doc/datasheet.rst`) gives every row with its source.
 
 | row | limit | tt | ss_cold | ff_hot | margin at the worst corner |
 |---|---|---|---|---|---|
-| linearity over +-300 mV, 100 MS/s | at most 3% | 0.10% | 0.66% | 0.27% | 78% |
+| linearity over +-300 mV, 100 MS/s | at most 3% | 0.10% | 0.66% | 0.26% | 78% |
 | linearity over +-400 mV, 25 MS/s | at most 4% | 1.01% | 1.20% | 0.56% | 70% |
 | sensitivity, 100 MS/s | at least 1.5 ps/mV | 3.05 | 2.78 | 3.09 | 85% |
 | sensitivity, 25 MS/s | at least 1.5 ps/mV | 4.17 | 4.09 | 3.99 | 166% |
 | offset sigma, narrow / wide (30 samples each) | at most 40 ps | 20.5 / 21.7 ps | | | 46% |
 | CM shift sigma, 0.8 V to 0.9 V (30 samples) | at most 15 ps | 1.8 ps | | | 88% |
-| power at 100 MS/s (logic as standard cells) | at most 0.8 mW | 1.302 mW (see below) | | | unmet |
+| power at 100 MS/s (logic as standard cells) | at most 0.8 mW | 1.201 mW (see below) | | | unmet |
 | whole-chain code error over +-300 mV | at most 1 LSB | 4 LSB | | | unmet |
 | non-rising steps of that staircase | 0 | 3 | 8 | 1 | unmet |
 | ring period at -20 C / 100 C | at least 400 ps | 1110 / 1152 ps | 1786 / 1783 ps | 753 / 806 ps | 88% |
+| SNDR of the model, 10 MHz sine at 90% of range | at least 25 dB | 32.6 dB | 28.0 dB | 35.5 dB | 12% |
+| the same, stretch goal | at least 31 dB | 32.6 dB | 28.0 dB | 35.5 dB | missed at ss_cold (gates nothing) |
+| model sensitivity against the transistors, both ranges | at most 5% | 3.3% | 2.4% | 3.6% | 28% |
+| logic bench failures, RTL around the model | 0 | 0 | | | met |
+| CODE bits unknown after reset | 0 | 0 | | | met |
+| slack at the slow / fast Liberty corner, 5% derate | at least 0 ns | -1.142 / -0.009 ns | | | unmet |
+| detailed-routing violations | 0 | 0 | | | met |
 | narrowest pulse (project row) | at least 150 ps | 512 ps | 1064 ps | 286 ps | 91% |
 | end margin before CK falls (project row) | at least 500 ps | 1489 ps | 633 ps | 1702 ps | 27% |
 | zero-crossing code error, +-24 mV in 2 mV steps (project row) | at most 1 LSB | 1 | 1 | 2 | unmet |
@@ -53,16 +62,13 @@ Rows that are not met are listed in `signoff/pending`, which CI prints.
 | TDC code error over set pulse pairs (project row) | at most 1 LSB | 4 | 5 | 6 | unmet |
 | TDC window error (project row) | at most 0.25 stage delays | 1.67 | 1.73 | 2.24 | unmet |
 | skew between the two switch lines (project row) | at most 0.125 stage delays | 0.60 | 0.63 | 0.98 | unmet |
-| mid-capture margin (project row) | at least 0 ps | +38 ps | -362 ps | -278 ps | unmet |
+| mid-capture margin (project row) | at least 0 ps | +41 ps | -362 ps | -279 ps | unmet |
 | time to the first settled code after a supply ramp (project row) | at most 150 ns | 80 ns | 40 ns | 100 ns | 33% |
 
-The model, logic-bench and flow rows are not built yet.
 The chain's D agrees with that of `lin100` within 2.0, 2.6 and 1.9 ps at every level at tt, ss_cold and ff_hot in the same run, so the whole-chain benches measure a settled converter.
 
 The gating cell's drawn nets carry 11 to 25 fF each, and its gates are sized for them (see the design failures), so the 92 ps windows that the first drawing lost now move the ring.
 Windows below about 110 ps at tt (190 ps at ss_cold) still don't, so the codes between about -120 and +120 mV read low, and long windows count up to two stages too many because the frozen ring settles late.
-The power bench of this run stopped at its 30-minute limit because other simulations shared the machine; the figure above is from `signoff sim signoff/rastim.toml power --corner tt` at commit ebfaca9, which has the same circuit except for the BOTH delay.
-The ring and logic shares rose from 204 and 343 uW in the previous landing, and the cause was not traced.
 The TDC of the first landing had three recorded repairs, none of which met the TDC rows, so its gating and ring stay (see the design failures).
 The code span needs a stage delay of 28 to 37.5 ps at every corner, which no ring stage of this kit gave at ss_cold in the study recorded there.
 
@@ -91,19 +97,20 @@ The TDC bench reads its mid-capture margin with the Liberty setup and hold of it
 From a 10 ns supply ramp with no preset node, the first code that stays within 1 LSB of the settled code arrives after 80 ns at tt, 40 ns at ss_cold and 100 ns at ff_hot (`startup`, +150 mV input, in the clean-clone run).
 The bias generator charges more than 1 pF of gates from the 20 uA reference, and the codes settle with a time constant of about 20 ns after that.
 
-The power bench starts from the operating point with each block on its own supply and averages two settled conversions at -300 and +300 mV (`signoff sim signoff/rastim.toml power --corner tt`, logic as standard cells at transistor level):
+The power bench starts from the operating point with each block on its own supply and averages two settled conversions at -300 and +300 mV (`power` in the clean-clone run, logic as standard cells at transistor level):
 
 | block | power at tt |
 |---|---|
 | bias generator and reference | 44 uW |
-| clock buffer and delay line | 76 uW |
-| VTC (four starved stages, XNORs, gating, order cells), extracted | 461 uW |
-| ring | 252 uW |
-| logic | 468 uW |
-| total | 1.302 mW |
+| clock buffer and delay line | 65 uW |
+| VTC (four starved stages, XNORs, gating, order cells), extracted | 465 uW |
+| ring | 251 uW |
+| logic | 375 uW |
+| total | 1.201 mW |
 
 The self-timed stages keep their starving current for the whole period, and the drawn core's wiring and the wider gates that drive it raised the VTC's share from 315 uW on the schematic.
-The logic's structural saving (no second capture rank, the frozen ring read at the code register) is the next step.
+The logic's share fell from 468 uW when its second capture rank went (see Logic and its flow).
+The transistor bench carries the synthesised cells without the routed clock trees and wires, and OpenSTA reads 867 uW for the routed logic with the switching of the logic testbench, which holds windows of up to 40 stages of either sign, so neither figure is the routed logic's share at the staircase's activity.
 
 ### CPU time of the benches
 
@@ -123,9 +130,9 @@ Wall time of each run in the clean-clone run at commit 3c5e2c5, with eight runs 
 | `tdc` | 36 conversions | 420 s | 355 s | 423 s |
 | `power` | 40 ns, logic as standard cells | 1310 s | | |
 
-The sign-off of the specification's rows took 2660 s of wall time, the planted circuit fault 318 s, and the drawn core's own configuration (DRC, LVS, extraction, its row and its layout fault) 90 s.
-The whole clean-clone run took 3091 s against the aim of 30 minutes, because the whole-chain benches run at three corners on the extracted core.
-The run at commit 4bfe460 took 5314 s (the specification's rows 4751 s, the planted circuit fault 436 s), with other simulations sharing the machine, so its times are not comparable.
+The `model` bench's simulations took 115, 115 and 113 s of CPU at tt, ss_cold and ff_hot in the clean-clone run at commit 1b3a405 (printed by the bench), and the `flow` bench ran the stock flow on one core (the core count that `nproc` gave inside the run) in about 10 minutes there.
+The clean-clone run at commit c939b64 took 3774 s of wall time on eight cores: the specification's rows 2956 s, the three planted faults of `signoff/rastim.toml` 685 s, and the drawn core's own configuration about 115 s.
+Its CPU time was not summed, and the per-bench wall times above are from the older run.
 
 ## Commands
 
@@ -169,9 +176,10 @@ Run the tests (measurement tests, logic test, then `signoff run` on each configu
 
 ## Logic in the transistor benches
 
-The logic synthesises to 538 standard cells of the kit.
-At transistor level it cost about 20 s of CPU for every simulated nanosecond (a three-conversion run took 13 min 47 s), so a whole-chain staircase would take more than an hour at each corner.
+The logic synthesises to 466 standard cells of the kit (538 before its second capture rank went).
+At transistor level the larger netlist cost about 20 s of CPU for every simulated nanosecond (a three-conversion run took 13 min 47 s), so a whole-chain staircase would take more than an hour at each corner.
 The `chain`, `chain25`, `zerocross`, `startup` and `tdc` benches therefore run the same RTL through ngspice's `d_cosim` with Icarus Verilog, behind threshold bridges at half the supply and with the input pin loads of the cell netlist.
+The co-simulation wrapper (`benches/logic_cosim.sv`) gives RESET_B an edge in its first picoseconds, because d_cosim passes an input to Icarus only when it changes and every bench holds RESET_B low from time zero.
 The co-simulation samples with no setup or hold, so the mid capture's margin is read from the analog waveforms of the `tdc` bench with the Liberty setup and hold of the corner.
 The `power` bench keeps the standard-cell netlist at transistor level for its short run, so that the logic's power is counted.
 
