@@ -186,7 +186,7 @@ The logic runs there as the kit's standard cells at transistor level, from the s
 
 The total is over the specification's 0.8 mW.
 Each self-timed stage of the VTC keeps its starving current for the whole period, so most of the VTC's share is static.
-The routed logic reads 867 uW in OpenSTA with the activity of the logic testbench, which holds windows of up to 40 stages of either sign and the wide range, and with the clock trees and buffers that the transistor bench does not carry, so the two figures are not comparable.
+The routed logic reads 850 uW in OpenSTA with the activity of the logic testbench, which holds windows of up to 40 stages of either sign and the wide range, and with the clock trees and buffers that the transistor bench does not carry, so the two figures are not comparable.
 
 Start-up
 --------
@@ -283,7 +283,8 @@ It synthesises to the kit's standard cells with 52 flip-flops, 26 of them on CK.
 
 The logic testbench around the real-number model compares CODE with the model's own code over 364 conversions in both ranges (staircases, near-zero and over-range inputs, sines) and finds no difference, and no CODE bit is unknown after reset.
 In the stock OpenROAD flow the logic is routed with no violation.
-At the slow Liberty corner with a 5 % derate, the encoder between the end capture and the code register misses its half period by 1.14 ns, and at the fast corner a lap counter misses the mid capture by 9 ps (see Known limitations).
+At the slow Liberty corner with a 5 % derate, the encoder between the end capture and the code register misses its half period by 1.20 ns (see Known limitations), and the fast corner is met with 10 ps to spare.
+These two slacks come from ``signoff sim signoff/rastim.toml flow`` after the flow's setup repair was changed to size and swap cells without adding buffers, so they differ from the table above (-1.142 and -0.009 ns).
 
 Layout
 ------
@@ -307,5 +308,5 @@ The rows below are not met and stand on the project's pending list.
 - The TDC does not count short windows: a window below about 110 ps at tt (190 ps at ss_cold) does not move the ring, and long windows count up to two stages too many. The whole-chain code therefore reads up to 4 LSB from floor(D/tau) at tt, and the staircase has non-rising steps at every corner.
 - The ring's stage delay follows the corner (43.8, 69.0 and 31.5 ps), so +-300 mV spans only +-8.5 codes at ss_cold and +-31.5 at ff_hot.
 - The mid capture misses its setup margin at ss_cold and its hold margin at ff_hot.
-- The encoder misses the slow Liberty corner by 1.14 ns and a lap counter the fast corner by 9 ps.
+- The encoder misses the slow Liberty corner by 1.20 ns.
 - At the crossing of the slow process, 1.08 V, 100 C and worst-case passives, the end margin before CK falls is 42 ps against 500 ps.

@@ -60,8 +60,8 @@ Bench names are those of ``signoff/rastim.toml``.
      - The lap counter's slack failed at the slow Liberty corner.
      - medium
      - The flow times each Liberty corner with its own ring period (400 ps at fast, 1,786 ps at slow), with a maximum delay from the ring to the CK captures of the 0.5 ns quiet gap and from a lap counter to the mid capture of eleven stage delays.
-       The lap counters now meet their own period at both corners, but the encoder between the end capture and the code register misses the slow corner by 1.14 ns, and a lap counter misses the mid capture at the fast corner by 9 ps.
-     - ``flow`` (``flow_slack_slow`` and ``flow_slack_fast``, pending with their figures).
+       The lap counters meet their own period and the mid capture at both corners, but the encoder between the end capture and the code register misses the slow corner by 1.20 ns.
+     - ``flow`` (``flow_slack_fast`` met, ``flow_slack_slow`` pending with its figure).
    * - 10
      - BOTH rises again in the reset phase (A returns high while B is still high) and overwrites the leading count, which only matters when the two windows differ in sign.
      - high

@@ -420,8 +420,8 @@ A lap counter misses the mid capture by 9 ps at the fast corner, against a maxim
 
 Cause: the counter's clock-to-Q is 138 ps, and the repair at the slow period put buffers on the counters' outputs.
 
-Fix: in part.
-The flow repairs at the fast ring period, which took the miss from 150 ps to 9 ps, and builds no clock tree on TAP12, which would delay the counters.
+Fix: the flow repairs at the fast ring period, which took the miss from 150 ps to 9 ps, builds no clock tree on TAP12, which would delay the counters, and repairs setup by sizing, swapping and removing buffers only, so no buffer lands after a counter.
+The fast corner then has +0.010 ns and the slow corner moves from -1.142 to -1.199 ns (``signoff sim signoff/rastim.toml flow``).
 
 Routed logic power from the RTL's activity
 ------------------------------------------

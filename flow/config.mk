@@ -41,3 +41,6 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 # The platform's own tracks miss it, and routing then takes about three times as long.
 export MAKE_TRACKS   = $(RASTIM_ROOT)/flow/tracks.tcl
 export FASTROUTE_TCL = $(RASTIM_ROOT)/flow/fastroute.tcl
+
+# Repair setup by sizing and swapping, without rebuffering the lap counters
+export SETUP_MOVE_SEQUENCE = unbuffer,sizeup,swap

@@ -24,7 +24,7 @@ The P pulse is Δ + Tr_P − Tf_P wide, the N pulse Δ + Tr_N − Tf_N, and the 
 
 ## Results
 
-The table holds the figures of the clean-clone run of `.ci/run` at commit c939b64 (`signoff run signoff/rastim.toml`).
+The table holds the figures of the clean-clone run of `.ci/run` at commit c939b64 (`signoff run signoff/rastim.toml`), except the two slack rows, which come from `signoff sim signoff/rastim.toml flow` after the flow's setup repair changed (see Flow).
 The VTC core is simulated from the capacitance-only extraction of its drawing, and every other block from its schematic (drawn xschem leaf cells with estimated wire loads and junction areas, SPICE above them), with the logic co-simulated unless stated.
 The `tdc` and `ring` benches instance the gating, order and ring cells directly, so their figures are schematic ones.
 The model's figures come from the real-number model with its parameters simulated at each corner, the logic rows from the RTL, and the flow rows from the routed logic.
@@ -49,7 +49,8 @@ The datasheet (`doc/datasheet.rst`) gives every row with its source.
 | model sensitivity against the transistors, both ranges | at most 5% | 3.3% | 2.4% | 3.6% | 28% |
 | logic bench failures, RTL around the model | 0 | 0 | | | met |
 | CODE bits unknown after reset | 0 | 0 | | | met |
-| slack at the slow / fast Liberty corner, 5% derate | at least 0 ns | -1.142 / -0.009 ns | | | unmet |
+| slack at the slow Liberty corner, 5% derate | at least 0 ns | -1.199 ns (see below) | | | unmet |
+| slack at the fast Liberty corner, 5% derate | at least 0 ns | +0.010 ns (see below) | | | met |
 | detailed-routing violations | 0 | 0 | | | met |
 | narrowest pulse (project row) | at least 150 ps | 512 ps | 1064 ps | 286 ps | 91% |
 | end margin before CK falls (project row) | at least 500 ps | 1489 ps | 633 ps | 1702 ps | 27% |
@@ -110,7 +111,7 @@ The power bench starts from the operating point with each block on its own suppl
 
 The self-timed stages keep their starving current for the whole period, and the drawn core's wiring and the wider gates that drive it raised the VTC's share from 315 uW on the schematic.
 The logic's share fell from 468 uW when its second capture rank went (see Logic and its flow).
-The transistor bench carries the synthesised cells without the routed clock trees and wires, and OpenSTA reads 867 uW for the routed logic with the switching of the logic testbench, which holds windows of up to 40 stages of either sign, so neither figure is the routed logic's share at the staircase's activity.
+The transistor bench carries the synthesised cells without the routed clock trees and wires, and OpenSTA reads 850 uW for the routed logic with the switching of the logic testbench, which holds windows of up to 40 stages of either sign, so neither figure is the routed logic's share at the staircase's activity.
 
 ### CPU time of the benches
 
@@ -243,14 +244,14 @@ With both corners loaded, the flow repairs at the fast ring period, where the co
 
 | figure | limit | routed |
 |---|---|---|
-| worst slack at the slow corner | at least 0 | −1.142 ns |
-| worst slack at the fast corner | at least 0 | −0.009 ns |
+| worst slack at the slow corner | at least 0 | −1.199 ns |
+| worst slack at the fast corner | at least 0 | +0.010 ns |
 | detailed-routing violations | 0 | 0 |
-| power at tt with the testbench's activity | | 867 uW |
+| power at tt with the testbench's activity | | 850 uW |
 
 The slow corner misses on the path from the end capture at CK falling to the code register at CK rising, which has half a period for the count of ones, one carry chain and the saturation (about 6 ns at 1.08 V and 125 °C with the derate).
 Closing it needs either the code register one conversion later, which every whole-chain bench would read, or an encoder that finds the edge of the thermometer code instead of counting ones and so gives up its tolerance of bubbles.
-The fast corner misses by 9 ps on the paths from the lap counters to the mid capture, which must settle within eleven stage delays of the 400 ps floor on the ring period (169 ps), against 138 ps from the counter's clock to its output and a buffer that the repair placed after it.
+The repair at the fast ring period first left the fast corner 9 ps short on the paths from the lap counters to the mid capture, which must settle within eleven stage delays of the 400 ps floor on the ring period (169 ps), because it put a buffer after a counter's output. The flow now repairs setup by sizing, swapping and removing buffers only (`SETUP_MOVE_SEQUENCE`), which leaves +0.010 ns there and moves the slow corner from −1.142 to −1.199 ns.
 The routed power is higher than the transistor-level share because the testbench runs windows of up to 40 stages and the wide mode, and because the routed netlist carries input buffers, fanout buffers and the two clock trees, which the `power` bench does not simulate.
 
 ## Drawn VTC core
