@@ -9,7 +9,9 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tools"))
 from measure import MeasureError, Wave, crossings, first_between, line_fit  # noqa: E402
+from stair import source, steps  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VCM = 0.85
@@ -70,21 +72,6 @@ def sources(mode):
     levels = staircase(mode)
     inputs = [levels[0]] * MODES[mode]["warmup"] + levels
     return [(common + vin / 2000.0, common - vin / 2000.0) for vin, common in inputs]
-
-
-def pwl(values, period):
-    """PWL points of one source, each step taken at the CK falling edge before its conversion."""
-    points = [f"0 {values[0]:.5f}"]
-    for index in range(1, len(values)):
-        if values[index] == values[index - 1]:
-            continue
-        edge = FIRST_CK + (index - 1) * period + period / 2
-        points.append(f"{edge * 1e9:.3f}n {values[index - 1]:.5f}")
-        points.append(f"{edge * 1e9 + 0.1:.3f}n {values[index]:.5f}")
-    lines = []
-    for index in range(0, len(points), 6):
-        lines.append("+ " + " ".join(points[index:index + 6]))
-    return "\n".join(lines) + ")"
 
 
 # ngspice
@@ -382,8 +369,8 @@ def main():
         period = setting["period"]
         levels = sources(mode)
         stop = FIRST_CK + len(levels) * period
-        stimulus = (f"vinp vinp_s 0 pwl(\n{pwl([p for p, _ in levels], period)}\n"
-                    f"vinn vinn_s 0 pwl(\n{pwl([n for _, n in levels], period)}\n")
+        stimulus = "".join(source(name, f"{name}_s", steps(values, FIRST_CK * 1e9, period * 1e9)) + "\n"
+                           for name, values in (("vinp", [p for p, _ in levels]), ("vinn", [n for _, n in levels])))
         wave = f"model_{setting['name']}.txt"
         path = deck("model_vtc.sp", f"model_{setting['name']}.sp", directory,
                     params={"period": f"{period * 1e9:g}n", "first": f"{FIRST_CK * 1e9:g}n", "range": mode,

@@ -22,6 +22,10 @@ def conversions(arguments):
 
 def points(inputs, commons, sign, delay_ns, period_ns):
     values = [common + sign * 0.5 * vin / 1000.0 for vin, common in zip(inputs, commons)]
+    return steps(values, delay_ns, period_ns)
+
+
+def steps(values, delay_ns, period_ns):
     result = [f"0 {values[0]:.5f}"]
     for index in range(1, len(values)):
         if values[index] == values[index - 1]:
