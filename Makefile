@@ -73,7 +73,7 @@ build/stimulus/chain.inc: tools/stair.py Makefile
 	python3 tools/stair.py --levels 21 --start-mv -300 --stop-mv 300 --period-ns 10 --warmup 3 --out $@
 build/stimulus/chain25.inc: tools/stair.py Makefile
 	@mkdir -p build/stimulus
-	python3 tools/stair.py --levels 9 --start-mv -400 --stop-mv 400 --period-ns 40 --delay-ns 10 --warmup 1 --out $@
+	python3 tools/stair.py --levels 9 --start-mv -400 --stop-mv 400 --also-mv=-150,150 --period-ns 40 --delay-ns 10 --warmup 1 --out $@
 build/stimulus/zerocross.inc: tools/stair.py Makefile
 	@mkdir -p build/stimulus
 	python3 tools/stair.py --levels 25 --start-mv -24 --stop-mv 24 --period-ns 10 --lead 2 --lead-mv -300 --warmup 1 --out $@

@@ -59,7 +59,7 @@ ccode5 code5 0 5f
 set wr_singlescale
 set wr_vecnames
 save v(xdut.ck) v(xdut.pulsep) v(xdut.pulsen) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xdut.tap0) v(xdut.tap1) v(xdut.tap2) v(xdut.tap3) v(xdut.tap4) v(xdut.tap5) v(xdut.tap6) v(xdut.tap7) v(xdut.tap8) v(xdut.tap9) v(xdut.tap10) v(xdut.tap11) v(xdut.tap12)
-tran 20p 456n
+tran 20p 536n
 let ck = v(xdut.ck)
 let pulsep = v(xdut.pulsep)
 let pulsen = v(xdut.pulsen)

@@ -32,7 +32,7 @@ Pins
      - Bias reference, 20 uA sunk from VDDA
    * - RANGE
      - input
-     - 0 for +-300 mV at 100 MS/s, 1 for +-400 mV at 25 MS/s
+     - 0 for +-300 mV at 100 MS/s, 1 for +-400 mV at 25 MS/s; change it within 1 ns after CK_IN rises
    * - RESET_B
      - input
      - Asynchronous reset of the logic, active low
@@ -126,7 +126,9 @@ CODE takes the signed sum at the next rising edge of CK_IN, so it lags the conve
    CODE     ==============================================X next code=
 
 With RANGE = 1 the four starved nodes take a larger load and the delay line a longer tap, and the logic halves the count.
-A change of RANGE or a stopped clock is recovered within one conversion, because the ring and the counters are reset in every clock period.
+Change RANGE within 1 ns after CK_IN rises; the code of the conversion that starts at that edge can be wrong.
+A change of RANGE made in that way, or a stopped clock, is recovered within one conversion, because the ring and the counters are reset in every clock period.
+A change made while CK_IN is low costs a second code when RANGE falls: the code register applies the narrow range to the last wide conversion, and the first narrow conversion reads high while the free plate of the range capacitor settles.
 
 Transfer
 --------
@@ -306,6 +308,8 @@ The rows below are not met and stand on the project's pending list.
 
 - Power is 1.201 mW at tt against 0.8 mW.
 - The TDC does not count short windows: a window below about 110 ps at tt (190 ps at ss_cold) does not move the ring, and long windows count up to two stages too many. The whole-chain code therefore reads up to 4 LSB from floor(D/tau) at tt, and the staircase has non-rising steps at every corner.
+  The same loss reaches the 25 MS/s codes: at ss_cold, inputs between the staircase's levels (near +-150 mV) read more than 1 LSB low, and the code does not rise at every 50 mV step.
+  The 25 MS/s code error of 1 LSB holds at the nine levels of the 100 mV staircase.
 - The ring's stage delay follows the corner (43.8, 69.0 and 31.5 ps), so +-300 mV spans only +-8.5 codes at ss_cold and +-31.5 at ff_hot.
 - The mid capture misses its setup margin at ss_cold and its hold margin at ff_hot.
 - The encoder misses the slow Liberty corner by 1.20 ns.

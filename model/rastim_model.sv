@@ -25,8 +25,6 @@ module rastim_model (
     localparam real COLUMN_FARAD = 500.0e-15;
     localparam real STEP_PS = 20.0;
 
-    // BOTH rises a little after the ring freezes, so that the mid capture never races its last step
-    localparam real BOTH_DELAY_PS = 10.0;
 
     localparam int F = 0;
     localparam int R = 1;
@@ -44,7 +42,11 @@ module rastim_model (
     real charge[4][2];       // A ps removed from the starved node before the edge
     real fixed_ps[4][2];     // clock-to-node and inverter delays that do not depend on the input
     real delta_ps[2];
-    real tau_ps;
+    real tau_ps;             // stage delay of the gated ring
+    real dead_ps[2][2];      // windows no longer than this do not move the ring, by leading or trailing and sign P or N
+    real loss_ps[2][2];      // lost from a longer window; a negative loss runs the ring on past it
+    bit  has_window[2][2];
+    real both_ps;            // BOTH after the later leading edge
     real jitter_ps[2];
     real vcm;
     real load;               // gates of the two stages on each column, in F
@@ -63,6 +65,8 @@ module rastim_model (
             $fatal(1, "rastim_model: cannot open %s", path);
         has_current = '{0, 0};
         tau_ps = 0.0;
+        has_window = '{'{0, 0}, '{0, 0}};
+        both_ps = -1.0;
         delta_ps = '{0.0, 0.0};
         jitter_ps = '{0.0, 0.0};
         vcm = 0.85;
@@ -104,6 +108,16 @@ module rastim_model (
             end else if (name == "jitter") begin
                 found = $fscanf(file, "%s %f", name, first);
                 jitter_ps[name == "R" ? R : F] = first * 1.0e12;
+            end else if (name == "window") begin
+                found = $fscanf(file, "%s %s %f %f", name, line, first, second);
+                kind = name == "trail" ? 1 : 0;
+                node = line == "N" ? 1 : 0;
+                dead_ps[kind][node] = first * 1.0e12;
+                loss_ps[kind][node] = second * 1.0e12;
+                has_window[kind][node] = found == 4 && first >= 0.0;
+            end else if (name == "both") begin
+                found = $fscanf(file, "%f", first);
+                both_ps = first * 1.0e12;
             end else if (name == "tau") begin
                 found = $fscanf(file, "%f", first);
                 tau_ps = first * 1.0e12;
@@ -122,8 +136,9 @@ module rastim_model (
         $fclose(file);
 
         if (!has_current[F] || !has_current[R] || tau_ps <= 0.0 || delta_ps[0] <= 0.0 || delta_ps[1] <= 0.0
-                || load < 0.0)
-            $fatal(1, "rastim_model: %s lacks a current, tau, delta or load", path);
+                || load < 0.0 || both_ps < 0.0
+                || !(has_window[0][0] && has_window[0][1] && has_window[1][0] && has_window[1][1]))
+            $fatal(1, "rastim_model: %s lacks a current, tau, delta, load, BOTH delay or window law", path);
         column_ps = COLUMN_OHM * (COLUMN_FARAD + load) * 1.0e12;
         for (int i = 0; i < 4; i++)
             if (charge[i][0] <= 0.0 || charge[i][1] <= 0.0)
@@ -324,7 +339,9 @@ module rastim_model (
     assign pulsen = ~(a_n ^ b_n);
     assign enable = (pulsep ^ pulsen) & ck;
     assign frozen = pulsep & pulsen & ck;
-    assign #(BOTH_DELAY_PS) both = frozen;
+    initial both = 1'b0;
+    always @(frozen)
+        both <= #(both_ps) frozen;
 
     // Order flip-flops
     bit lead_decided, trail_decided;
@@ -357,32 +374,33 @@ module rastim_model (
 
     // Gated ring of 13 stages
     // The ring keeps its partial stage while it is frozen, so the trailing window continues
-    // from the leading window's phase.
+    // from the leading window's phase. Each window counts as the gating cell and ring count it
+    // in the block deck: a window no longer than its dead zone does not move the ring, and a
+    // longer one runs it for w - loss, past the window's end where the loss is below the dead zone.
     int  transitions;
     real residue;
-
+    bit  window_seen;
     always @(transitions) begin
         tap = START;
         for (int stage = 0; stage < transitions % 26; stage++)
             tap[stage % 13] = ~tap[stage % 13];
     end
-
     initial begin
         transitions = 0;
         residue = 0.0;
+        window_seen = 0;
     end
-
     always @(posedge rst) begin
         transitions = 0;
         residue = 0.0;
+        window_seen = 0;
     end
-
-    initial begin : ring
+    // Run the ring for a time, stage by stage, keeping the partial stage
+    task automatic run_for(input real span_ps, input bit until_fall);
         realtime began;
-        bit      stepped;
-
-        forever begin
-            wait (enable === 1'b1);
+        bit      stepped, done;
+        done = 0;
+        while (!done) begin
             began = $realtime;
             stepped = 0;
             fork
@@ -390,15 +408,47 @@ module rastim_model (
                     #(tau_ps - residue);
                     stepped = 1;
                 end
-                wait (enable !== 1'b1);
+                if (until_fall)
+                    wait (enable !== 1'b1);
+                else
+                    #(span_ps);
             join_any
             disable fork;
-
             if (stepped) begin
                 transitions++;
                 residue = 0.0;
-            end else
+                if (!until_fall)
+                    span_ps = span_ps - ($realtime - began);
+            end else begin
                 residue = residue + ($realtime - began);
+                done = 1;
+            end
+        end
+    endtask
+    initial begin : ring
+        real dead, lost, wait_ps;
+        int  kind, sign;
+        forever begin
+            wait (enable === 1'b1);
+            kind = window_seen;
+            sign = pulsep ? 0 : 1;
+            dead = dead_ps[kind][sign];
+            lost = loss_ps[kind][sign];
+            window_seen = 1;
+            wait_ps = dead > lost ? dead : lost;
+            if (wait_ps > 0.0) begin
+                fork
+                    #(wait_ps);
+                    wait (enable !== 1'b1);
+                join_any
+                disable fork;
+            end
+            if (enable === 1'b1) begin
+                run_for(0.0, 1);
+                if (dead > lost)
+                    run_for(dead - lost, 0);
+            end
+            wait (enable !== 1'b1);
         end
     end
 
@@ -425,10 +475,11 @@ module rastim_model (
     always @(posedge ck)
         lead_seen = 0;
 
-    always @(posedge frozen) begin
-        lead_count = transitions;
-        lead_seen = 1;
-    end
+    always @(posedge both)
+        if (ck) begin
+            lead_count = transitions;
+            lead_seen = 1;
+        end
 
     function automatic int signed_code(input int lead, input int total, input logic lead_sign,
                                        input logic trail_sign, input logic halve);

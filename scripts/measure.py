@@ -182,10 +182,17 @@ class Clock:
 
 
 def level_inputs(options):
-    if options.levels == 1:
-        return [options.vin_start]
-    step = (options.vin_stop - options.vin_start) / (options.levels - 1)
-    return [options.vin_start + level * step for level in range(options.levels)]
+    """Inputs of the levels in mV: the even staircase with the added levels in order."""
+    added = list(getattr(options, "also", None) or [])
+    even = options.levels - len(added)
+    if even < 1:
+        raise MeasureError(f"{len(added)} added levels leave no even staircase in {options.levels} levels")
+    if even == 1:
+        inputs = [options.vin_start]
+    else:
+        step = (options.vin_stop - options.vin_start) / (even - 1)
+        inputs = [options.vin_start + level * step for level in range(even)]
+    return sorted(inputs + added)
 
 
 def measure_levels(wave, clock, threshold, options):
@@ -761,6 +768,13 @@ def default_vdd():
         raise MeasureError(f"SIGNOFF_VDD={text} is not a supply voltage") from None
 
 
+def millivolts(text):
+    try:
+        return [float(value) for value in text.split(",") if value.strip()]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text} is not a comma list of inputs in mV") from None
+
+
 def parse(argv):
     common = argparse.ArgumentParser(add_help=False)
     common.add_argument("--wave", required=True, help="ngspice wrdata table")
@@ -789,7 +803,9 @@ def parse(argv):
     shift.add_argument("--levels", type=count, default=2)
 
     chain = commands.add_parser("chain", parents=[common], help="output code against the quantised D")
-    chain.add_argument("--levels", type=count, required=True)
+    chain.add_argument("--levels", type=count, required=True, help="levels in all, the added ones included")
+    chain.add_argument("--also-mv", dest="also", type=millivolts, default=[],
+                       help="comma list of levels in mV added to the even staircase, in order")
     source = chain.add_mutually_exclusive_group(required=True)
     source.add_argument("--tau-ps", type=positive, help="ring stage delay in ps")
     source.add_argument("--ring-col", help="free-running ring tap column, e.g. v(ringtap)")

@@ -12,6 +12,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tools"))
 from measure import MeasureError, Wave, crossings, first_between, line_fit  # noqa: E402
 from stair import source, steps  # noqa: E402
+from windows import pulse_edges, pwl  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VCM = 0.85
@@ -36,6 +37,23 @@ SINE_SHARE = 0.9
 
 # Window around the EN edge of the ring deck, for the ring's load on EN
 RING_EDGE = (1.45e-9, 2.0e-9)
+
+# Gating deck: window pairs of one sign and nearly equal size, as the VTC makes them, after a
+# warm-up pair; the first CK_IN rise, the period and the leading edges as in the tdc bench
+GATE_PAIRS = [(sign * width, sign * (width + 12)) for sign in (1, -1) for width in range(10, 391, 30)]
+GATE_WARMUP = (200, 200)
+GATE_FIRST_NS = 2.0
+GATE_PERIOD_NS = 10.0
+GATE_LEAD_AT_PS = 1300.0
+
+# Grids of the counting law's fit, in ps
+GATED_TAU = (0.80, 1.20, 0.005)
+DEAD_PS = (0.0, 300.0, 4.0)
+LOSS_PS = (-200.0, 250.0, 2.0)
+
+# Chain staircase on transistors, compared code by code with the model
+CHAIN_LEVELS = (-300.0, 300.0, 13)
+CHAIN_WARMUP = 2
 
 # Starving-current sweep and the fit range of I(v)
 SWEEP = (0.55, 1.15, 0.01)
@@ -315,6 +333,164 @@ def sndr_db(codes, cycles):
     return 10 * math.log10(signal / rest)
 
 
+# Counting law of the gated ring
+WINDOWS = [(kind, sign) for kind in ("lead", "trail") for sign in ("P", "N")]
+
+
+def effective_window(width, dead, loss):
+    """Time that the ring runs for a window: a window no longer than its dead zone does not move
+    the ring, and a longer one runs it for its length less the loss (more, where the loss is negative)."""
+    width = np.asarray(width, dtype=float)
+    return np.where(width > dead, np.maximum(width - loss, 0.0), 0.0)
+
+
+def run_time(width, kind, law):
+    """Time that the ring runs for signed windows of one kind."""
+    width = np.asarray(width, dtype=float)
+    return np.where(width >= 0, effective_window(np.abs(width), *law[kind, "P"]),
+                    effective_window(np.abs(width), *law[kind, "N"]))
+
+
+def law_counts(lead, trail, tau, law):
+    """Leading and total counts of pairs of signed windows; law maps (kind, sign) to (dead zone, loss)."""
+    first, second = run_time(lead, "lead", law), run_time(trail, "trail", law)
+    return np.floor(first / tau + 1e-9), np.floor((first + second) / tau + 1e-9)
+
+
+def grid(limits):
+    return np.arange(limits[0], limits[1] + limits[2] / 2, limits[2]) * 1e-12
+
+
+def best_window(widths, before, counts, tau):
+    """Dead zone and loss of least count miss for windows of one kind and sign, and the miss.
+
+    before is the time already run ahead of each window. Of a tie, the middle dead zone is
+    taken, then the middle loss at it."""
+    dead = grid(DEAD_PS)[:, None, None]
+    loss = grid(LOSS_PS)[None, :, None]
+    run = np.where(widths[None, None, :] > dead, np.maximum(widths[None, None, :] - loss, 0.0), 0.0)
+    misses = np.abs(np.floor((before[None, None, :] + run) / tau + 1e-9) - counts[None, None, :]).sum(axis=2)
+    rows, columns = np.nonzero(misses == misses.min())
+    row = np.unique(rows)[len(np.unique(rows)) // 2]
+    chosen = columns[rows == row]
+    column = chosen[len(chosen) // 2]
+    return (float(dead[row, 0, 0]), float(loss[0, column, 0])), float(misses.min())
+
+
+def fit_counting(lead, trail, lead_counts, total_counts, tau):
+    """Gated stage delay, and the dead zone and loss of each kind and sign of window, from counted pairs.
+
+    The leading windows fit the counts at BOTH, the trailing ones the counts at CK falling; a
+    negative leading count marks a pair without one. The stage delay is the one of least total
+    miss, taken from the middle of a tie.
+    """
+    lead, trail = np.asarray(lead, dtype=float), np.asarray(trail, dtype=float)
+    lead_counts, total_counts = np.asarray(lead_counts, dtype=float), np.asarray(total_counts, dtype=float)
+    if lead.size < 4 or not (np.any(lead > 0) and np.any(lead < 0) and np.any(trail > 0) and np.any(trail < 0)):
+        raise BenchError("the gating deck needs windows of both signs in both places")
+    results = []
+    for share in np.arange(GATED_TAU[0], GATED_TAU[1] + GATED_TAU[2] / 2, GATED_TAU[2]):
+        gated = tau * share
+        law, cost = {}, 0.0
+        for sign, name in ((1, "P"), (-1, "N")):
+            pick = (sign * lead > 0) & (lead_counts >= 0)
+            law["lead", name], miss = best_window(np.abs(lead[pick]), np.zeros(np.count_nonzero(pick)),
+                                                  lead_counts[pick], gated)
+            cost += miss
+        leading = run_time(lead, "lead", law)
+        for sign, name in ((1, "P"), (-1, "N")):
+            pick = sign * trail > 0
+            law["trail", name], miss = best_window(np.abs(trail[pick]), leading[pick], total_counts[pick], gated)
+            cost += miss
+        results.append((cost, gated, law))
+    least = min(cost for cost, _, _ in results)
+    ties = [entry for entry in results if entry[0] == least]
+    _, gated, law = ties[len(ties) // 2]
+    return gated, law, least
+
+
+def tap_crossings(wave, threshold):
+    """Times of every transition of the ring's taps, in order."""
+    times = [crossings(wave.time, wave.column(f"v(tap{stage})"), threshold, rising)
+             for stage in range(13) for rising in (True, False)]
+    return np.sort(np.concatenate(times))
+
+
+def gate_counts(path, vdd, pairs):
+    """Windows and counts of each pair of the gating deck: measured a and b, transitions at BOTH and at CK
+    falling, and the mean delay of BOTH after the later leading edge."""
+    wave = Wave(path)
+    threshold = vdd / 2
+    ck = wave.column("v(ck)")
+    ck_rises = crossings(wave.time, ck, threshold, True)
+    ck_falls = crossings(wave.time, ck, threshold, False)
+    both_rises = crossings(wave.time, wave.column("v(both)"), threshold, True)
+    edges = {}
+    for name in ("pulsep", "pulsen"):
+        values = wave.column(f"v({name})")
+        edges[name] = (crossings(wave.time, values, threshold, True), crossings(wave.time, values, threshold, False))
+    transitions = tap_crossings(wave, threshold)
+    if ck_rises.size < len(pairs) + 1:
+        raise BenchError(f"{path}: CK rises {ck_rises.size} times, {len(pairs) + 1} needed")
+
+    lead, trail, lead_counts, total_counts, delays = [], [], [], [], []
+    for index in range(len(pairs)):
+        start = float(ck_rises[index + 1])
+        fall = first_between(ck_falls, start, start + GATE_PERIOD_NS * 1e-9)
+        if fall is None:
+            raise BenchError(f"{path}: pair {index}: CK does not fall")
+        times = {}
+        for name, (rises, falls) in edges.items():
+            rise = first_between(rises, start, fall)
+            drop = first_between(falls, rise, fall) if rise is not None else None
+            if rise is None or drop is None:
+                raise BenchError(f"{path}: pair {index}: {name.upper()} does not rise and fall while CK is high")
+            times[name] = (rise, drop)
+        lead.append(times["pulsen"][0] - times["pulsep"][0])
+        trail.append(times["pulsep"][1] - times["pulsen"][1])
+
+        # Where the pulses overlap too briefly for BOTH to rise, the logic takes no mid capture,
+        # so the pair has no leading count (-1) and fits the trailing law alone.
+        both = first_between(both_rises, start, fall)
+        if both is None:
+            log(f"pair {index}: BOTH does not rise, so the pair has no leading count")
+            lead_counts.append(-1)
+        else:
+            delays.append(both - max(times["pulsep"][0], times["pulsen"][0]))
+            lead_counts.append(int(np.count_nonzero((transitions > start) & (transitions < both))))
+        total_counts.append(int(np.count_nonzero((transitions > start) & (transitions < fall))))
+    if not delays:
+        raise BenchError(f"{path}: BOTH rises in no pair")
+    return np.array(lead), np.array(trail), np.array(lead_counts), np.array(total_counts), float(np.mean(delays))
+
+
+def gate_stimulus(pairs):
+    """Pulse sources of the gating deck, one pair a conversion after the warm-up pair."""
+    conversions = [pulse_edges(GATE_FIRST_NS + index * GATE_PERIOD_NS, lead, trail, GATE_LEAD_AT_PS)
+                   for index, (lead, trail) in enumerate([GATE_WARMUP] + list(pairs))]
+    return (pwl("vpp", "pp_s", [pulses[0] for pulses in conversions]) + "\n"
+            + pwl("vpn", "pn_s", [pulses[1] for pulses in conversions]) + "\n")
+
+
+def chain_inputs():
+    start, stop, count = CHAIN_LEVELS
+    levels = [start + (stop - start) * index / (count - 1) for index in range(count)]
+    return [levels[0]] * CHAIN_WARMUP + levels
+
+
+def chain_codes(table):
+    """Input, code and floor(D/tau) of each level of the measured chain table."""
+    import csv
+    with open(table, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if len(rows) != CHAIN_LEVELS[2]:
+        raise BenchError(f"{table}: {len(rows)} levels, {CHAIN_LEVELS[2]} expected")
+    try:
+        return [(float(row["vin_mv"]), int(row["code"]), int(row["expected"])) for row in rows]
+    except (KeyError, ValueError):
+        raise BenchError(f"{table}: a level lacks its input, code or expected code") from None
+
+
 # Model runs
 def run_model(directory, vvp, params, name, mode, conversions, extra):
     trace = os.path.join(directory, f"{name}.trace")
@@ -383,6 +559,30 @@ def main():
             log(f"{setting['name']} level {index}: vinp {level['vinp']:.4f} V, vinn {level['vinn']:.4f} V, "
                 f"D {difference(level) * 1e12:.2f} ps, delta {(level['ckd'] - level['ck']) * 1e12:.1f} ps")
 
+    # Count window pairs through the gating cell and the ring, and fit the counting law
+    stop = GATE_FIRST_NS + (len(GATE_PAIRS) + 1.8) * GATE_PERIOD_NS
+    # The pulse pairs take the VTC's own width at zero input, so that BOTH lasts as in the converter
+    widths = [(level["pulsep"][1] - level["pulsep"][0] + level["pulsen"][1] - level["pulsen"][0]) / 2
+              for level in (measured[0][index] for index in DIFFERENTIAL)]
+    pulse_width = float(np.mean(widths))
+    log(f"pulse width at zero input {pulse_width * 1e12:.1f} ps")
+    path = deck("model_tdc.sp", "model_tdc.sp", directory, params={"pulse_width": f"{pulse_width * 1e12:.1f}p"},
+                extra=gate_stimulus(GATE_PAIRS),
+                substitute={"STOP": f"{stop:g}n", "WAVE": "gate.txt"})
+    ngspice(path, directory, ["gate.txt"])
+    lead, trail, lead_counts, total_counts, both_delay = gate_counts(os.path.join(directory, "gate.txt"), vdd,
+                                                                     GATE_PAIRS)
+    gated, law, misses = fit_counting(lead, trail, lead_counts, total_counts, tau)
+    law_lead, law_total = law_counts(lead, trail, gated, law)
+    for index in range(lead.size):
+        log(f"pair {index}: a {lead[index] * 1e12:.1f} ps, b {trail[index] * 1e12:.1f} ps, counts {lead_counts[index]} "
+            f"and {total_counts[index]}, law {int(law_lead[index])} and {int(law_total[index])}, "
+            f"ideal {math.floor(abs(lead[index]) / tau)} and {math.floor((abs(lead[index]) + abs(trail[index])) / tau)}")
+    log(f"counting law: gated stage delay {gated * 1e12:.2f} ps, " + ", ".join(
+        f"{kind} {sign} dead zone {law[kind, sign][0] * 1e12:.0f} ps and loss {law[kind, sign][1] * 1e12:.0f} ps"
+        for kind, sign in WINDOWS) + f"; {misses:.0f} counts missed over {lead.size} pairs; "
+        f"BOTH {both_delay * 1e12:.0f} ps after the later leading edge")
+
     # Fit each edge, and estimate the edge jitter from the noise
     edges = {mode: fit_edges(measured[mode], currents) for mode in MODES}
     deltas = {mode: float(np.mean([level["ckd"] - level["ck"] for level in measured[mode]])) for mode in MODES}
@@ -401,7 +601,10 @@ def main():
     params = os.path.join(directory, "model_params.txt")
     with open(params, "w") as handle:
         handle.write(f"# Rastim model parameters at {corner}, written by scripts/model_bench.py\n")
-        handle.write(f"vcm {VCM}\nseed 1\ntau {tau:.6e}\nload {load:.6e}\n")
+        handle.write(f"vcm {VCM}\nseed 1\ntau {gated:.6e}\nload {load:.6e}\n")
+        handle.write(f"both {both_delay:.6e}\n")
+        for kind, sign in WINDOWS:
+            handle.write(f"window {kind} {sign} {law[kind, sign][0]:.6e} {law[kind, sign][1]:.6e}\n")
         for kind in ("F", "R"):
             handle.write(f"current {kind} " + " ".join(f"{value:.6e}" for value in currents[kind]) + "\n")
             handle.write(f"jitter {kind} {jitter[kind]:.6e}\n")
@@ -439,6 +642,38 @@ def main():
             log(f"{setting['name']} level {index}: D {difference(measured[mode][index]) * 1e12:.2f} ps transistors, "
                 f"{trace[index, 4]:.2f} ps model")
 
+    # Compare the model's codes with the transistor chain's over the same staircase
+    period = MODES[0]["period"]
+    inputs = chain_inputs()
+    stop = FIRST_CK + (len(inputs) + 0.8) * period
+    values = {"vinp": [VCM + vin / 2000.0 for vin in inputs], "vinn": [VCM - vin / 2000.0 for vin in inputs]}
+    stimulus = "".join(source(name, f"{name}_s", steps(points, FIRST_CK * 1e9, period * 1e9)) + "\n"
+                       for name, points in values.items())
+    path = deck("model_chain.sp", "model_chain.sp", directory,
+                params={"period": f"{period * 1e9:g}n", "first": f"{FIRST_CK * 1e9:g}n"}, extra=stimulus,
+                substitute={"STOP": f"{stop * 1e9:g}n", "WAVE": "chain.txt", "ROOT": ROOT})
+    ngspice(path, directory, ["chain.txt"])
+    table = os.path.join(directory, "chain.csv")
+    start, end, count = CHAIN_LEVELS
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "measure.py"), "chain",
+                             "--wave", os.path.join(directory, "chain.txt"), "--vdd", str(vdd), "--levels", str(count),
+                             "--vin-start", f"{start:g}", "--vin-stop", f"{end:g}", "--skip", str(CHAIN_WARMUP),
+                             "--tau-period", str(CHAIN_WARMUP), "--table", table], capture_output=True, text=True)
+    with open(os.path.join(directory, "chain_measure.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"measure.py could not read the chain staircase (see {directory}/chain_measure.log)")
+    transistor_chain = chain_codes(table)
+    level_file = os.path.join(directory, "levels_chain.txt")
+    with open(level_file, "w") as handle:
+        handle.writelines(f"{p:.6f} {n:.6f}\n" for p, n in zip(values["vinp"], values["vinn"]))
+    trace = run_model(directory, vvp, params, "model_chain", 0, len(inputs), [f"+levels={level_file}"])
+    model_chain = [int(code) for code in trace[CHAIN_WARMUP:, 11]]
+    chain_match = 0
+    for (vin, code, expected), model_code in zip(transistor_chain, model_chain):
+        chain_match = max(chain_match, abs(model_code - code))
+        log(f"chain {vin:+.0f} mV: code {code} transistors, {model_code} model, floor(D/tau) {expected}")
+
     # Convert the sine
     period = MODES[0]["period"]
     frequency = SINE_CYCLES / (SINE_SAMPLES * period)
@@ -453,6 +688,8 @@ def main():
     log(f"CPU of the simulations {child.children_user + child.children_system:.1f} s")
 
     print(f"tau_ps = {tau * 1e12:.3f}")
+    print(f"gated_tau_ps = {gated * 1e12:.3f}")
+    print(f"chain_match_lsb = {chain_match}")
     print(f"jitter_f_ps = {jitter['F'] * 1e12:.4f}")
     print(f"sndr_db = {result:.3f}")
     print(f"sensitivity_error_pct = {sensitivity_error(slopes['transistor'], slopes['model']):.4f}")

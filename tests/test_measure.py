@@ -305,6 +305,29 @@ def test_chain_floor_and_range(tmp_path, options, codes):
     assert [int(row["expected"]) for row in rows] == codes
 
 
+def test_chain_added_levels_in_order(tmp_path):
+    # 5 even levels over +-300 mV, with +100 and -100 added
+    vin = [-300, -150, -100, 0, 100, 150, 300]
+    difference = [2.7 * value + 12.0 for value in vin]
+    codes = [math.floor(value / 50) for value in difference]
+    codes[4] -= 2
+    path = chain_wave(tmp_path / "chain.dat", difference, codes)
+    table = tmp_path / "chain.csv"
+    figures = measure_ok("chain", "--wave", path, "--levels", 7, "--vin-start", -300, "--vin-stop", 300,
+                         "--also-mv=100,-100", "--tau-ps", 50, "--table", table)
+    assert figures["code_error_lsb"] == 2
+    assert figures["non_rising_steps"] == 0
+    with open(table) as handle:
+        rows = list(csv.DictReader(handle))
+    assert [float(row["vin_mv"]) for row in rows] == vin
+
+
+def test_chain_added_levels_leave_no_staircase(tmp_path):
+    path = chain_wave(tmp_path / "chain.dat", CHAIN_D, CODES_TAU_50)
+    fails_with_message(["chain", "--wave", path, "--levels", 2, "--vin-start", -300, "--vin-stop", 300,
+                        "--also-mv=-150,0,150", "--tau-ps", 50], "leave no even staircase")
+
+
 def test_chain_truncating_code_is_caught(tmp_path):
     truncated = [-15, -10, -5, 0, 5, 11, 16]
     path = chain_wave(tmp_path / "chain.dat", CHAIN_D, truncated)

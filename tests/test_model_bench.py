@@ -215,3 +215,81 @@ def test_sndr_refuses_a_record_that_is_not_coherent():
         bench.sndr_db(codes, 102)
     with pytest.raises(bench.BenchError):
         bench.sndr_db(np.zeros(1024), 103)
+
+
+# Counting law of the gated ring
+LAW_TAU = 40e-12
+LAW = {("lead", "P"): (120e-12, -60e-12), ("lead", "N"): (100e-12, 30e-12),
+       ("trail", "P"): (200e-12, 40e-12), ("trail", "N"): (60e-12, 0.0)}
+
+
+def law_pairs():
+    widths = np.arange(10, 400, 9) * 1e-12
+    lead = np.concatenate([widths, -widths])
+    trail = np.concatenate([widths + 12e-12, -(widths + 12e-12)])
+    return lead, trail
+
+
+def test_effective_window_loses_short_windows_whole():
+    runs = bench.effective_window([50e-12, 100e-12, 0.0], 60e-12, 20e-12)
+    assert runs.tolist() == pytest.approx([0.0, 80e-12, 0.0])
+    assert bench.effective_window([70e-12], 60e-12, -30e-12).tolist() == pytest.approx([100e-12])
+
+
+def test_law_counts_carry_the_phase_into_the_trailing_window():
+    law = {key: (0.0, 0.0) for key in LAW}
+    lead, total = bench.law_counts([60e-12], [60e-12], LAW_TAU, law)
+    assert (lead[0], total[0]) == (1, 3)
+
+
+def test_law_counts_take_the_sign_of_each_window():
+    lead, total = bench.law_counts([-110e-12, 110e-12], [-110e-12, 110e-12], LAW_TAU, LAW)
+    # N: leading 110 - 30 = 80 ps, trailing 110 - 0; P: leading below its dead zone, trailing too
+    assert lead.tolist() == [2, 0]
+    assert total.tolist() == [4, 0]
+
+
+def test_fit_recovers_the_law_of_each_kind_and_sign():
+    lead, trail = law_pairs()
+    lead_counts, total_counts = bench.law_counts(lead, trail, LAW_TAU, LAW)
+    gated, law, misses = bench.fit_counting(lead, trail, lead_counts, total_counts, LAW_TAU)
+    assert misses == 0
+    assert gated == pytest.approx(LAW_TAU, rel=0.01)
+    refit_lead, refit_total = bench.law_counts(lead, trail, gated, law)
+    assert np.array_equal(refit_lead, lead_counts) and np.array_equal(refit_total, total_counts)
+    assert law["lead", "P"][0] == pytest.approx(120e-12, abs=10e-12)
+    assert law["lead", "P"][1] == pytest.approx(-60e-12, abs=6e-12)
+
+
+def test_fit_with_the_signs_swapped_swaps_the_law():
+    lead, trail = law_pairs()
+    lead_counts, total_counts = bench.law_counts(-lead, -trail, LAW_TAU, LAW)
+    _, law, _ = bench.fit_counting(lead, trail, lead_counts, total_counts, LAW_TAU)
+    assert law["lead", "N"][1] == pytest.approx(LAW["lead", "P"][1], abs=6e-12)
+    assert law["lead", "P"][1] == pytest.approx(LAW["lead", "N"][1], abs=6e-12)
+
+
+def test_fit_needs_both_signs():
+    lead, trail = law_pairs()
+    half = lead > 0
+    lead_counts, total_counts = bench.law_counts(lead, trail, LAW_TAU, LAW)
+    with pytest.raises(bench.BenchError):
+        bench.fit_counting(lead[half], trail[half], lead_counts[half], total_counts[half], LAW_TAU)
+
+
+def test_chain_table_with_a_missing_level_fails(tmp_path):
+    table = tmp_path / "chain.csv"
+    table.write_text("level,vin_mv,code,expected\n0,-300.0,-20,-20\n")
+    with pytest.raises(bench.BenchError):
+        bench.chain_codes(str(table))
+
+
+def test_fit_passes_over_pairs_without_a_leading_count():
+    lead, trail = law_pairs()
+    lead_counts, total_counts = bench.law_counts(lead, trail, LAW_TAU, LAW)
+    marked = lead_counts.copy()
+    marked[::5] = -1
+    gated, law, misses = bench.fit_counting(lead, trail, marked, total_counts, LAW_TAU)
+    assert misses == 0
+    refit_lead, refit_total = bench.law_counts(lead, trail, gated, law)
+    assert np.array_equal(refit_total, total_counts)

@@ -10,13 +10,14 @@ import argparse
 def conversions(arguments):
     step = (arguments.stop_mv - arguments.start_mv) / (arguments.levels - 1) if arguments.levels > 1 else 0.0
     levels = [arguments.start_mv + step * index for index in range(arguments.levels)]
+    levels = sorted(levels + [float(value) for value in arguments.also_mv.split(",") if value])
     inputs = [arguments.lead_mv] * arguments.lead + [levels[0]] * arguments.warmup + levels
 
     cm_levels = [float(value) for value in arguments.cm.split(",")] if arguments.cm else []
-    if cm_levels and len(cm_levels) != arguments.levels:
+    if cm_levels and len(cm_levels) != len(levels):
         raise SystemExit("stair.py: --cm needs one value per level")
     commons = [cm_levels[0] if cm_levels else arguments.vcm] * (arguments.lead + arguments.warmup)
-    commons += cm_levels or [arguments.vcm] * arguments.levels
+    commons += cm_levels or [arguments.vcm] * len(levels)
     return inputs, commons
 
 
@@ -51,6 +52,8 @@ def main():
     parser.add_argument("--start-mv", type=float, required=True)
     parser.add_argument("--stop-mv", type=float, required=True)
     parser.add_argument("--period-ns", type=float, required=True)
+    parser.add_argument("--also-mv", type=str, default="",
+                        help="comma list of levels in mV added to the even staircase, in order")
     parser.add_argument("--vcm", type=float, default=0.85)
     parser.add_argument("--cm", type=str, default="", help="comma list of common modes, one per level")
     parser.add_argument("--warmup", type=int, default=1, help="warm-up conversions at the first level")
@@ -66,8 +69,9 @@ def main():
     positive = points(inputs, commons, 1, delay_ns, arguments.period_ns)
     negative = points(inputs, commons, -1, delay_ns, arguments.period_ns)
     with open(arguments.out, "w") as handle:
-        handle.write(f"* written by tools/stair.py: {arguments.levels} levels, "
-                     f"{arguments.start_mv:g} to {arguments.stop_mv:g} mV\n")
+        handle.write(f"* written by tools/stair.py: {len(inputs) - arguments.lead - arguments.warmup} levels, "
+                     f"{arguments.start_mv:g} to {arguments.stop_mv:g} mV"
+                     + (f", with {arguments.also_mv} mV" if arguments.also_mv else "") + "\n")
         handle.write(source("vinp", "vinp_s", positive) + "\n")
         handle.write(source("vinn", "vinn_s", negative) + "\n")
     print(f"wrote {arguments.out}")

@@ -57,7 +57,7 @@ The datasheet (`doc/datasheet.rst`) gives every row with its source.
 | zero-crossing code error, +-24 mV in 2 mV steps (project row) | at most 1 LSB | 1 | 1 | 2 | unmet |
 | the same under mismatch, 5 samples at tt (project row) | at most 1 LSB | 1, 1, 1, 1, 2 | | | unmet |
 | half code span over +-300 mV (project row) | 20 to 30 codes | 21.5 | 8.5 | 31.5 | unmet |
-| whole-chain code error over +-400 mV, 25 MS/s (project row) | at most 1 LSB | 1 | 1 | 1 | met |
+| whole-chain code error over +-400 mV, 25 MS/s, at the nine levels of the 100 mV staircase (project row) | at most 1 LSB | 1 | 1 | 1 | met |
 | levels that clip at 25 MS/s (project row) | 0 | 0 | 0 | 0 | met |
 | half code span over +-400 mV (project row) | 18 to 30 codes | 19.5 | 12.5 | 26.5 | unmet |
 | TDC code error over set pulse pairs (project row) | at most 1 LSB | 4 | 5 | 6 | unmet |
@@ -235,7 +235,7 @@ It took 10 minutes on one core and 6.5 minutes on two.
 | ring to the CK captures | at most 0.5 ns, no hold check | the quiet gap before CK falls |
 | ring to the BOTH captures | at most eleven stage delays, no hold check | the counter that the mid capture reads was clocked eleven stages before the ring stopped |
 | SL, SR | valid 0.5 ns before CK falls, held 1 ns after | the order flip-flops decide before the quiet gap and clear after CK falls |
-| RANGE | 1 ns after CK rises | |
+| RANGE | 1 ns after CK rises | a change is made within 1 ns after CK_IN rises (see the datasheet's Operation) |
 | RST, RESET_B | untimed | RST is released as CK rises, before the ring can move |
 | derate | 5% early and late | |
 
