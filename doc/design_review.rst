@@ -87,7 +87,7 @@ Review of the first landing
 ---------------------------
 
 The first landing was reviewed as a design review, from its netlists, benches, waveforms and the clean-clone CI run.
-Findings R1 to R10 come from that review, and C1 to C5 from the check of the revised plan.
+Findings R1 to R10 come from that review, C1 to C5 from the check of the revised plan, and M1 from a comparison of the model with the whole chain on transistors.
 
 .. list-table::
    :header-rows: 1
@@ -183,3 +183,8 @@ Findings R1 to R10 come from that review, and C1 to C5 from the check of the rev
      - low
      - The narrowest pulse is at least 280 ps at every corner (``lin100``), and the margin row reads the capture over the windows where the leading count matters.
      - ``min_pulse`` and ``mid_capture_margin``.
+   * - M1
+     - The model's ring counts every window exactly, so the model's SNDR passes while the circuit loses short windows.
+     - high
+     - The model counts by a dead zone and loss fitted to the gating cell and ring at each corner.
+     - ``model_chain_match`` (pending).

@@ -450,3 +450,25 @@ An unknown CODE bit leaves the output bridge at half the supply, which the measu
 Fix: the co-simulation wrapper gives the reset an edge in its first picoseconds.
 ``tdc`` at tt then reads the same code as the old logic at each of its 36 pairs (``signoff sim signoff/rastim.toml tdc --corner tt``).
 In the circuit RESET_B is a level, so the standard-cell logic never had this fault.
+
+Model that counted every window
+-------------------------------
+
+The model's ring advanced one stage every stage delay while exactly one pulse was high, so ``model_sndr`` read 32.6, 28.0 and 35.5 dB at tt, ss_cold and ff_hot while the circuit loses short windows, and no bench compared the model's codes with the transistor chain's.
+The 25 MS/s staircase in 100 mV steps also stepped over the inputs where the same loss shows.
+
+Cause: the benches compared the model with the transistors only on the VTC's sensitivity, and the model's ring had none of the TDC's losses.
+A single conversion of the gating cell and ring at tt (``benches/model_tdc.sp`` with the tt models, outside sign-off) showed where they come from.
+EN rises 278 ps after PULSEP rises and falls 337 ps after PULSEN rises, so a leading window of 160 ps reaches the ring as 219 ps.
+For the trailing window EN rises 358 ps after PULSEN falls and falls 276 ps after PULSEP falls, so it reaches the ring about 80 ps short.
+In the XOR the second input's change passes one more inverter (GN behind GNB) than the first input's, and that inverter lengthens the leading window and shortens the trailing one.
+A 100 ps leading window gives a 107 ps EN pulse, 73 ps at ENI, and no edge on ENB, which passes three tapered inverters with a weak pull-down, so the ring does not move.
+Once a window gets through, the ring's first tap transition comes about 600 ps after the window started, and a stage frozen halfway can resolve about 550 ps after ENI falls, which counts when it comes before CK falls.
+Widening the ENB driver's NMOS from 8 to 20 um moved no dead zone (a sweep of nine pairs at tt, outside sign-off).
+
+Fix: the model bench now runs the gating cell, the order cell and the ring with pairs of windows of one sign, 10 to 490 ps, at the VTC's own pulse width at the corner, and fits each kind (leading or trailing) and sign of window a dead zone and a loss, with a gated stage delay.
+A window no longer than its dead zone does not move the model's ring, a longer one runs it for its length less the loss, and BOTH follows the later leading edge by its measured delay.
+A new project row, ``model_chain_match``, compares the model's code with the whole chain's code on transistors at each level of a +-300 mV staircase in 50 mV steps at the same corner, and ``chain25`` gained levels at -150 and +150 mV.
+At ss_cold ``chain25`` then reads 2 LSB at -150 and +150 mV (-3 and +2 against -5 and +4) and one non-rising step (``signoff sim signoff/rastim.toml chain25 --corner ss_cold``).
+The model now reads @MODEL_FIGURES@.
+The circuit fix, a gating whose four edges reach EN with equal delay and an ENB line that passes short pulses, changes the drawn core and is not made in this landing.

@@ -39,16 +39,15 @@ SINE_SHARE = 0.9
 RING_EDGE = (1.45e-9, 2.0e-9)
 
 # Gating deck: window pairs of one sign and nearly equal size, as the VTC makes them, after a
-# warm-up pair; the first CK_IN rise, the period and the leading edges as in the tdc bench
-GATE_PAIRS = [(sign * width, sign * (width + 12)) for sign in (1, -1) for width in range(10, 391, 30)]
+# warm-up pair; the first CK_IN rise and the period as in the tdc bench
+GATE_PAIRS = [(sign * width, sign * (width + 12)) for sign in (1, -1) for width in range(10, 491, 30)]
 GATE_WARMUP = (200, 200)
 GATE_FIRST_NS = 2.0
 GATE_PERIOD_NS = 10.0
-GATE_LEAD_AT_PS = 1300.0
 
 # Grids of the counting law's fit, in ps
 GATED_TAU = (0.80, 1.20, 0.005)
-DEAD_PS = (0.0, 300.0, 4.0)
+DEAD_PS = (0.0, 500.0, 4.0)
 LOSS_PS = (-200.0, 250.0, 2.0)
 
 # Chain staircase on transistors, compared code by code with the model
@@ -464,9 +463,9 @@ def gate_counts(path, vdd, pairs):
     return np.array(lead), np.array(trail), np.array(lead_counts), np.array(total_counts), float(np.mean(delays))
 
 
-def gate_stimulus(pairs):
+def gate_stimulus(pairs, lead_at_ps):
     """Pulse sources of the gating deck, one pair a conversion after the warm-up pair."""
-    conversions = [pulse_edges(GATE_FIRST_NS + index * GATE_PERIOD_NS, lead, trail, GATE_LEAD_AT_PS)
+    conversions = [pulse_edges(GATE_FIRST_NS + index * GATE_PERIOD_NS, lead, trail, lead_at_ps)
                    for index, (lead, trail) in enumerate([GATE_WARMUP] + list(pairs))]
     return (pwl("vpp", "pp_s", [pulses[0] for pulses in conversions]) + "\n"
             + pwl("vpn", "pn_s", [pulses[1] for pulses in conversions]) + "\n")
@@ -561,13 +560,17 @@ def main():
 
     # Count window pairs through the gating cell and the ring, and fit the counting law
     stop = GATE_FIRST_NS + (len(GATE_PAIRS) + 1.8) * GATE_PERIOD_NS
-    # The pulse pairs take the VTC's own width at zero input, so that BOTH lasts as in the converter
-    widths = [(level["pulsep"][1] - level["pulsep"][0] + level["pulsen"][1] - level["pulsen"][0]) / 2
-              for level in (measured[0][index] for index in DIFFERENTIAL)]
-    pulse_width = float(np.mean(widths))
-    log(f"pulse width at zero input {pulse_width * 1e12:.1f} ps")
+    # The pulse pairs take the VTC's own width and timing at zero input, so that BOTH lasts as
+    # long and the trailing window ends as close to CK falling as in the converter.
+    narrow = [measured[0][index] for index in DIFFERENTIAL]
+    pulse_width = float(np.mean([(level["pulsep"][1] - level["pulsep"][0] + level["pulsen"][1] - level["pulsen"][0]) / 2
+                                 for level in narrow]))
+    lead_at = float(np.mean([(level["pulsep"][0] + level["pulsen"][0]) / 2
+                             - (FIRST_CK + (MODES[0]["warmup"] + index) * MODES[0]["period"])
+                             for index, level in zip(DIFFERENTIAL, narrow)]))
+    log(f"pulse width at zero input {pulse_width * 1e12:.1f} ps, leading edges {lead_at * 1e12:.1f} ps after CK_IN")
     path = deck("model_tdc.sp", "model_tdc.sp", directory, params={"pulse_width": f"{pulse_width * 1e12:.1f}p"},
-                extra=gate_stimulus(GATE_PAIRS),
+                extra=gate_stimulus(GATE_PAIRS, lead_at * 1e12),
                 substitute={"STOP": f"{stop:g}n", "WAVE": "gate.txt"})
     ngspice(path, directory, ["gate.txt"])
     lead, trail, lead_counts, total_counts, both_delay = gate_counts(os.path.join(directory, "gate.txt"), vdd,

@@ -291,7 +291,9 @@ Each column is a 2 kΩ source into 500 fF and the gates of the two stages that i
 At the CK rising edge both F stages start to discharge, and Δ later, at the CKD rising edge, both R stages do.
 Each starved node integrates its starving current I(v(t)) over the column voltage of its input (its own half-input for an F stage, the opposite one for an R stage), and its edge falls a fixed delay after the integral reaches the node charge Q.
 Each pulse is high from its F edge to its R edge, so W = Δ + Tr − Tf and D = W_P − W_N = a + b.
-The ring advances one stage every τ while exactly one pulse is high and CK is high, and keeps its partial stage while it is frozen.
+The ring counts each window as the gating cell and ring count it at the corner: a window no longer than its dead zone does not move the ring, and a longer one runs it, at the gated stage delay, for its length less its loss; a loss below the dead zone runs the ring on past the window's end.
+Each kind of window (leading or trailing) and each sign has its own dead zone and loss, and the ring keeps its partial stage while it is frozen.
+BOTH follows the later leading edge by its measured delay, and the leading count is taken there.
 The code is T = s_L·N_L + s_R·(N_T − N_L), less one when the leading window is negative, halved in the wide range and saturated to −32…+31.
 Each edge gets a seeded Gaussian time error whose sigma is an estimate from `.noise`, because ngspice's devices are silent in a transient.
 
@@ -304,7 +306,8 @@ The `model` bench takes every parameter from ngspice runs of the blocks at its o
 | I(v) of the F and R stages, cubic about 0.85 V | DC sweep of each leaf stage held in precharge, where the dump device carries the whole starving current from the stage's own supply | 33.9 µA, 53.2 µA/V | 34.6 µA, 60.4 µA/V | 31.6 µA, 40.9 µA/V |
 | column load of the two stages | AC at 1 MHz on the same leaves | 285 fF | 287 fF | 290 fF |
 | Q and fixed delay of each edge, in each range | common-mode levels of the staircase below, t = t_fixed + Q / I(v) | 33.5 fC, 1.29 ns (F edge of core P, narrow) | 28.7 fC, 1.80 ns | 37.4 fC, 1.11 ns |
-| τ | free-running ring on its own bias, a 26th of the TAP12 period | 43.8 ps | 69.0 ps | 31.5 ps |
+| τ of the free-running ring | a 26th of the TAP12 period on its own bias, printed as `tau_ps` | @TAU@ |
+| gated stage delay, dead zone and loss of each kind and sign of window, BOTH delay | 34 window pairs of one sign, 10 to 490 ps, through the gating cell, order cell and ring, at the VTC's own pulse width and edge times at the corner; the fit takes the least count miss | @LAW@ |
 | edge jitter | `.noise` of the stage current, through the window of its ramp | 1.36 ps rms | 1.25 ps | 1.66 ps |
 
 The extraction of the core is capacitance only, so the leaf stages carry the same currents as the drawn ones.
@@ -312,9 +315,10 @@ The extraction of the core is capacitance only, so the leaf stages carry the sam
 
 ### Model bench
 
-`scripts/model_bench.py` runs the decks `benches/model_stages.sp`, `benches/model_ring.sp` and `benches/model_vtc.sp`, fits the parameters, builds the model with Icarus Verilog and runs it on two inputs:
+`scripts/model_bench.py` runs the decks `benches/model_stages.sp`, `benches/model_ring.sp`, `benches/model_vtc.sp` and `benches/model_tdc.sp`, fits the parameters, builds the model with Icarus Verilog and runs it on three inputs:
 - a coherent sine of 103 cycles in 1,024 conversions at 100 MS/s (10.06 MHz), 270 mV differential peak (90% of the narrow range), for `sndr_db`;
-- the transistor staircase's own source voltages in each range, for `sensitivity_error_pct`, the worse range's distance of the model's sensitivity from the transistors'.
+- the transistor staircase's own source voltages in each range, for `sensitivity_error_pct`, the worse range's distance of the model's sensitivity from the transistors';
+- a staircase over ±300 mV in 50 mV steps at 100 MS/s after two warm-up conversions, which `benches/model_chain.sp` also converts on transistors (the whole chain with the logic co-simulated), for `chain_match_lsb`, the largest difference between the two codes at one level.
 
 The staircase of each range starts from the operating point, runs one warm-up conversion, and then four levels: the two ends of the differential range and two common-mode levels at the ends of the half-input range.
 The charges and fixed delays come from the common-mode levels alone, so the differential levels stay a prediction.
