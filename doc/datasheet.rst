@@ -139,7 +139,7 @@ Over-range inputs saturate with the right sign.
 
 .. figure:: plots/transfer.png
 
-   Differential width D against the input in both ranges at the three corners (``lin100`` and ``lin25``, extracted core, clean-clone run at c939b64).
+   Differential width D against the input in both ranges at the three corners (``lin100`` and ``lin25``, extracted core, clean-clone run at ee9422d).
 
 .. figure:: plots/linearity.png
 
@@ -157,7 +157,7 @@ The margin is the distance of the worst figure from its limit, as a share of the
 Rows under mismatch give the sigma or each of their samples at tt.
 The offset row gives RANGE = 0 and then RANGE = 1, and the ring period -20 C and then 100 C.
 The source says whether a figure comes from the extracted VTC core (with every other block as its schematic), from the schematic alone, from the real-number model, from the RTL or from the routed logic.
-All figures come from the clean-clone run of the project's CI at commit c939b64.
+All figures come from the clean-clone run of the project's CI at commit ee9422d.
 
 .. include:: datasheet_rows.rst
 
@@ -241,8 +241,9 @@ These shares are estimates of the design budget: no run with the mismatch of one
 Model
 -----
 
-The real-number model takes its parameters at each corner from block simulations of that corner: the starving current of the F and R stages against their input, the column load of the input devices, the charge and fixed delay of each edge, Delta, the ring's stage delay tau and an edge jitter estimated from ``.noise`` (about 1.3 to 1.7 ps rms for one edge).
+The real-number model takes its parameters at each corner from block simulations of that corner: the starving current of the F and R stages against their input, the column load of the input devices, the charge and fixed delay of each edge, Delta, the counting law of the gating cell and ring, the delay of BOTH and an edge jitter estimated from ``.noise`` (about 1.3 to 1.7 ps rms for one edge).
 Each edge falls where the integral of its starving current over the moving column voltage removes the node charge, so the input's movement during a conversion is included.
+The ring counts each window as the gating cell and ring count it: a window no longer than its dead zone does not move the ring, and a longer one runs it for its length less its loss, each kind and sign of window with its own dead zone and loss.
 ngspice's devices make no noise in a transient, so the jitter is an estimate and not a simulated figure.
 
 .. list-table::
@@ -254,23 +255,31 @@ ngspice's devices make no noise in a transient, so the jitter is an estimate and
      - ss_cold
      - ff_hot
    * - SNDR, 10.06 MHz sine at 90 % of +-300 mV, 1,024 conversions
-     - 32.6 dB
-     - 28.0 dB
-     - 35.5 dB
+     - 17.8 dB
+     - 14.3 dB
+     - 22.9 dB
    * - Codes reached by the sine
      - -20 to 19
-     - -12 to 11
-     - -27 to 26
-   * - Stage delay tau
-     - 43.8 ps
-     - 69.0 ps
-     - 31.5 ps
+     - -7 to 6
+     - -29 to 28
+   * - Stage delay tau, free-running / gated
+     - 43.8 / 41.1 ps
+     - 69.0 / 69.3 ps
+     - 31.5 / 28.9 ps
+   * - Dead zone of a leading / trailing window, P first
+     - 116 / 248 ps
+     - 176 / 488 ps
+     - 84 / 156 ps
+   * - Largest code difference from the transistor chain, +-300 mV in 50 mV steps
+     - 4 LSB
+     - 2 LSB
+     - 3 LSB
    * - Sensitivity error against the transistors, worse range
      - 3.3 %
      - 2.4 %
      - 3.6 %
 
-The stretch goal of 31 dB is missed at ss_cold, because the slow ring leaves only +-12 codes over the sine.
+The SNDR misses 25 dB at every corner, because the model's codes carry the TDC's dead zones (see Known limitations).
 
 .. figure:: plots/spectrum.png
 
@@ -286,7 +295,6 @@ It synthesises to the kit's standard cells with 52 flip-flops, 26 of them on CK.
 The logic testbench around the real-number model compares CODE with the model's own code over 364 conversions in both ranges (staircases, near-zero and over-range inputs, sines) and finds no difference, and no CODE bit is unknown after reset.
 In the stock OpenROAD flow the logic is routed with no violation.
 At the slow Liberty corner with a 5 % derate, the encoder between the end capture and the code register misses its half period by 1.20 ns (see Known limitations), and the fast corner is met with 10 ps to spare.
-These two slacks come from ``signoff sim signoff/rastim.toml flow`` after the flow's setup repair was changed to size and swap cells without adding buffers, so they differ from the table above (-1.142 and -0.009 ns).
 
 Layout
 ------
@@ -308,8 +316,9 @@ The rows below are not met and stand on the project's pending list.
 
 - Power is 1.201 mW at tt against 0.8 mW.
 - The TDC does not count short windows: a window below about 110 ps at tt (190 ps at ss_cold) does not move the ring, and long windows count up to two stages too many. The whole-chain code therefore reads up to 4 LSB from floor(D/tau) at tt, and the staircase has non-rising steps at every corner.
-  The same loss reaches the 25 MS/s codes: at ss_cold, inputs between the staircase's levels (near +-150 mV) read more than 1 LSB low, and the code does not rise at every 50 mV step.
-  The 25 MS/s code error of 1 LSB holds at the nine levels of the 100 mV staircase.
+  The same loss reaches the 25 MS/s codes: at ss_cold the levels at -150 and +150 mV read 2 LSB low (-3 and +2 against -5 and +4), and the code does not rise from +100 to +150 mV.
+  The 25 MS/s code error of 1 LSB holds at the nine levels of the 100 mV staircase, at every corner.
+- The real-number model counts as the gating cell and ring do, so its SNDR is 17.8, 14.3 and 22.9 dB at tt, ss_cold and ff_hot against 25 dB, and its codes lie up to 4 LSB from the transistor chain's where a window sits within 10 to 30 ps of a dead-zone edge.
 - The ring's stage delay follows the corner (43.8, 69.0 and 31.5 ps), so +-300 mV spans only +-8.5 codes at ss_cold and +-31.5 at ff_hot.
 - The mid capture misses its setup margin at ss_cold and its hold margin at ff_hot.
 - The encoder misses the slow Liberty corner by 1.20 ns.

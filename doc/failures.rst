@@ -465,10 +465,14 @@ In the XOR the second input's change passes one more inverter (GN behind GNB) th
 A 100 ps leading window gives a 107 ps EN pulse, 73 ps at ENI, and no edge on ENB, which passes three tapered inverters with a weak pull-down, so the ring does not move.
 Once a window gets through, the ring's first tap transition comes about 600 ps after the window started, and a stage frozen halfway can resolve about 550 ps after ENI falls, which counts when it comes before CK falls.
 Widening the ENB driver's NMOS from 8 to 20 um moved no dead zone (a sweep of nine pairs at tt, outside sign-off).
+With an ideal EN of 30 ps edges at the ring's own pin, no window below about 90 ps at tt moved the ring either: ENI narrows a 100 ps pulse to 88 ps and an 80 ps one to 39 ps, and ENB does not follow the 80 ps one (a study deck of the ring alone, outside sign-off).
+Twice the width in the last stages of both lines moved that dead zone to about 80 ps, because ENI still narrows short pulses by 30 to 50 ps where its inner nodes do not reach the rails.
+So both the gating cell's XOR and the ring's EN distribution set the dead zone.
 
 Fix: the model bench now runs the gating cell, the order cell and the ring with pairs of windows of one sign, 10 to 490 ps, at the VTC's own pulse width at the corner, and fits each kind (leading or trailing) and sign of window a dead zone and a loss, with a gated stage delay.
 A window no longer than its dead zone does not move the model's ring, a longer one runs it for its length less the loss, and BOTH follows the later leading edge by its measured delay.
 A new project row, ``model_chain_match``, compares the model's code with the whole chain's code on transistors at each level of a +-300 mV staircase in 50 mV steps at the same corner, and ``chain25`` gained levels at -150 and +150 mV.
 At ss_cold ``chain25`` then reads 2 LSB at -150 and +150 mV (-3 and +2 against -5 and +4) and one non-rising step (``signoff sim signoff/rastim.toml chain25 --corner ss_cold``).
 The model now reads @MODEL_FIGURES@.
+The planted bias fault was judged on ``model_sndr``, which now misses without it, so it is judged on ``sensitivity_100`` (1.38 ps/mV at tt on a patched copy, ``signoff sim signoff/rastim.toml lin100 --corner tt``).
 The circuit fix, a gating whose four edges reach EN with equal delay and an ENB line that passes short pulses, changes the drawn core and is not made in this landing.

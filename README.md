@@ -24,7 +24,7 @@ The P pulse is Δ + Tr_P − Tf_P wide, the N pulse Δ + Tr_N − Tf_N, and the 
 
 ## Results
 
-The table holds the figures of the clean-clone run of `.ci/run` at commit c939b64 (`signoff run signoff/rastim.toml`), except the two slack rows, which come from `signoff sim signoff/rastim.toml flow` after the flow's setup repair changed (see Flow).
+The table holds the figures of the clean-clone run of `.ci/run` at commit ee9422d (`signoff run signoff/rastim.toml`).
 The VTC core is simulated from the capacitance-only extraction of its drawing, and every other block from its schematic (drawn xschem leaf cells with estimated wire loads and junction areas, SPICE above them), with the logic co-simulated unless stated.
 The `tdc` and `ring` benches instance the gating, order and ring cells directly, so their figures are schematic ones.
 The model's figures come from the real-number model with its parameters simulated at each corner, the logic rows from the RTL, and the flow rows from the routed logic.
@@ -44,9 +44,10 @@ The datasheet (`doc/datasheet.rst`) gives every row with its source.
 | whole-chain code error over +-300 mV | at most 1 LSB | 4 LSB | | | unmet |
 | non-rising steps of that staircase | 0 | 3 | 8 | 1 | unmet |
 | ring period at -20 C / 100 C | at least 400 ps | 1110 / 1152 ps | 1786 / 1783 ps | 753 / 806 ps | 88% |
-| SNDR of the model, 10 MHz sine at 90% of range | at least 25 dB | 32.6 dB | 28.0 dB | 35.5 dB | 12% |
-| the same, stretch goal | at least 31 dB | 32.6 dB | 28.0 dB | 35.5 dB | missed at ss_cold (gates nothing) |
+| SNDR of the model, 10 MHz sine at 90% of range | at least 25 dB | 17.8 dB | 14.3 dB | 22.9 dB | unmet |
+| the same, stretch goal | at least 31 dB | 17.8 dB | 14.3 dB | 22.9 dB | missed (gates nothing) |
 | model sensitivity against the transistors, both ranges | at most 5% | 3.3% | 2.4% | 3.6% | 28% |
+| model's code against the transistor chain's, ±300 mV in 50 mV steps (project row) | at most 1 LSB | 4 | 2 | 3 | unmet |
 | logic bench failures, RTL around the model | 0 | 0 | | | met |
 | CODE bits unknown after reset | 0 | 0 | | | met |
 | slack at the slow Liberty corner, 5% derate | at least 0 ns | -1.199 ns (see below) | | | unmet |
@@ -57,7 +58,7 @@ The datasheet (`doc/datasheet.rst`) gives every row with its source.
 | zero-crossing code error, +-24 mV in 2 mV steps (project row) | at most 1 LSB | 1 | 1 | 2 | unmet |
 | the same under mismatch, 5 samples at tt (project row) | at most 1 LSB | 1, 1, 1, 1, 2 | | | unmet |
 | half code span over +-300 mV (project row) | 20 to 30 codes | 21.5 | 8.5 | 31.5 | unmet |
-| whole-chain code error over +-400 mV, 25 MS/s, at the nine levels of the 100 mV staircase (project row) | at most 1 LSB | 1 | 1 | 1 | met |
+| whole-chain code error over +-400 mV, 25 MS/s, at the eleven levels of the 100 mV staircase with -150 and +150 mV (project row) | at most 1 LSB | 1 | 2 | 1 | unmet |
 | levels that clip at 25 MS/s (project row) | 0 | 0 | 0 | 0 | met |
 | half code span over +-400 mV (project row) | 18 to 30 codes | 19.5 | 12.5 | 26.5 | unmet |
 | TDC code error over set pulse pairs (project row) | at most 1 LSB | 4 | 5 | 6 | unmet |
@@ -70,6 +71,7 @@ The chain's D agrees with that of `lin100` within 2.0, 2.6 and 1.9 ps at every l
 
 The gating cell's drawn nets carry 11 to 25 fF each, and its gates are sized for them (see the design failures), so the 92 ps windows that the first drawing lost now move the ring.
 Windows below about 110 ps at tt (190 ps at ss_cold) still don't, so the codes between about -120 and +120 mV read low, and long windows count up to two stages too many because the frozen ring settles late.
+The same loss reaches the 25 MS/s codes: at ss_cold the levels at -150 and +150 mV read -3 and +2 against -5 and +4 from floor(D/2 tau), and the code does not rise from +100 to +150 mV; at the nine levels in 100 mV steps it lies within 1 LSB at every corner.
 The TDC of the first landing had three recorded repairs, none of which met the TDC rows, so its gating and ring stay (see the design failures).
 The code span needs a stage delay of 28 to 37.5 ps at every corner, which no ring stage of this kit gave at ss_cold in the study recorded there.
 
@@ -115,7 +117,7 @@ The transistor bench carries the synthesised cells without the routed clock tree
 
 ### CPU time of the benches
 
-Wall time of each run in the clean-clone run at commit 3c5e2c5, with eight runs sharing eight cores, so a little above each run's CPU time:
+Wall time of each run in the clean-clone run at commit 3c5e2c5, and of `chain25` in the one at commit ee9422d, with eight runs sharing eight cores, so a little above each run's CPU time:
 
 | bench | simulated | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -125,15 +127,16 @@ Wall time of each run in the clean-clone run at commit 3c5e2c5, with eight runs 
 | `cmshift` | one sample | 48 s on average over 30 samples | | |
 | `ring` | 16 ns, at each temperature | 19 s on average over its six runs | | |
 | `chain` | 260 ns, logic co-simulated | 496 s | 395 s | 553 s |
-| `chain25` | 456 ns, logic co-simulated | 577 s | 516 s | 605 s |
+| `chain25` | 536 ns, logic co-simulated | 669 s | 619 s | 677 s |
 | `zerocross` | 300 ns, logic co-simulated | 607 s on average over its three corners and 5 samples, 700 s at most | | |
 | `startup` | 200 ns from a supply ramp | 382 s | 299 s | 375 s |
 | `tdc` | 36 conversions | 420 s | 355 s | 423 s |
 | `power` | 40 ns, logic as standard cells | 1310 s | | |
 
-The `model` bench's simulations took 115, 115 and 113 s of CPU at tt, ss_cold and ff_hot in the clean-clone run at commit 1b3a405 (printed by the bench), and the `flow` bench ran the stock flow on one core (the core count that `nproc` gave inside the run) in about 10 minutes there.
-The clean-clone run at commit c939b64 took 3774 s of wall time on eight cores: the specification's rows 2956 s, the three planted faults of `signoff/rastim.toml` 685 s, and the drawn core's own configuration about 115 s.
-Its CPU time was not summed, and the per-bench wall times above are from the older run.
+The `model` bench's simulations took 1004, 880 and 1026 s of CPU at tt, ss_cold and ff_hot in the clean-clone run at commit ee9422d (printed by the bench), most of it in its whole-chain staircase and its gating deck, and the `flow` bench ran the stock flow on one core (the core count that `nproc` gave inside the run) in about 10 minutes in the run at commit 1b3a405.
+The clean-clone run at commit ee9422d took 4314 s of wall time on eight cores: the specification's rows 3663 s, the three planted faults of `signoff/rastim.toml` 526 s, and the drawn core's own configuration about 85 s.
+Its CPU time was not summed, but the model bench's 2910 s of CPU there and the wall times of `offset` and `zerocross` in the table above (60 runs of about 68 s and 8 of about 607 s) already exceed the plan's budget of 10,000 s of CPU for the whole run (see `signoff/pending`).
+The per-bench wall times above, but that of `chain25`, are from the older run.
 
 ## Commands
 
@@ -306,8 +309,12 @@ The `model` bench takes every parameter from ngspice runs of the blocks at its o
 | I(v) of the F and R stages, cubic about 0.85 V | DC sweep of each leaf stage held in precharge, where the dump device carries the whole starving current from the stage's own supply | 33.9 µA, 53.2 µA/V | 34.6 µA, 60.4 µA/V | 31.6 µA, 40.9 µA/V |
 | column load of the two stages | AC at 1 MHz on the same leaves | 285 fF | 287 fF | 290 fF |
 | Q and fixed delay of each edge, in each range | common-mode levels of the staircase below, t = t_fixed + Q / I(v) | 33.5 fC, 1.29 ns (F edge of core P, narrow) | 28.7 fC, 1.80 ns | 37.4 fC, 1.11 ns |
-| τ of the free-running ring | a 26th of the TAP12 period on its own bias, printed as `tau_ps` | @TAU@ |
-| gated stage delay, dead zone and loss of each kind and sign of window, BOTH delay | 34 window pairs of one sign, 10 to 490 ps, through the gating cell, order cell and ring, at the VTC's own pulse width and edge times at the corner; the fit takes the least count miss | @LAW@ |
+| τ of the free-running ring | a 26th of the TAP12 period on its own bias, printed as `tau_ps` | 43.8 ps | 69.0 ps | 31.5 ps |
+| gated stage delay | 34 window pairs of one sign, 10 to 490 ps, through the gating cell, order cell and ring, at the VTC's own pulse width and edge times at the corner; the fit takes the least count miss | 41.1 ps | 69.3 ps | 28.9 ps |
+| dead zone / loss, leading window, P and N | the same | 116 / −54 and 116 / −32 ps | 176 / −86 and 204 / −50 ps | 84 / −44 and 84 / −26 ps |
+| dead zone / loss, trailing window, P and N | the same | 248 / 78 and 216 / 62 ps | 488 / 250 and 488 / 232 ps | 156 / 58 and 156 / 38 ps |
+| counts that the law misses over the 34 pairs | the same | 7 | 12 | 0 |
+| BOTH after the later leading edge | the same | 986 ps | 1319 ps | 877 ps |
 | edge jitter | `.noise` of the stage current, through the window of its ramp | 1.36 ps rms | 1.25 ps | 1.66 ps |
 
 The extraction of the core is capacitance only, so the leaf stages carry the same currents as the drawn ones.
@@ -331,14 +338,17 @@ Run it at one corner with `make model-bench`, or at the three corners with
 
 | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| SNDR, model | at least 25 dB (stretch 31 dB) | 32.57 dB | 27.99 dB | 35.54 dB |
-| code span of the sine | | −20 to 19 | −12 to 11 | −27 to 26 |
+| SNDR, model | at least 25 dB (stretch 31 dB) | 17.75 dB | 14.26 dB | 22.88 dB |
+| code span of the sine | | −20 to 19 | −7 to 6 | −29 to 28 |
+| largest code difference from the transistor chain, ±300 mV in 50 mV steps | at most 1 LSB | 4 (+150 mV) | 2 (−250 mV) | 3 (±50 mV) |
 | sensitivity, narrow, transistors / model | | 2.955 / 3.053 ps/mV | 2.747 / 2.812 | 2.955 / 3.061 |
 | sensitivity, wide, transistors / model | | 4.234 / 4.243 ps/mV | 4.175 / 4.191 | 4.016 / 4.020 |
 | sensitivity error, worse range | at most 5% | 3.30% | 2.39% | 3.60% |
-| CPU of the simulations | | 115 s | 114 s | 115 s |
+| CPU of the simulations | | 1004 s | 880 s | 1026 s |
 
-The stretch SNDR of 31 dB is missed at ss_cold, where the slow ring leaves ±12 codes.
+These figures come from the clean-clone run of `.ci/run` at commit ee9422d.
+The SNDR misses 25 dB at every corner, because the model's codes carry the TDC's dead zones: at ss_cold the trailing window adds nothing below 488 ps, so the sine reaches only −7 to 6.
+The model's codes lie within 1 LSB of the chain's except where a window lies within 10 to 30 ps of a dead-zone edge, which the block deck, with the gating cell's schematic, places apart from the drawn cell's in the chain.
 In the wide range, where the columns have settled before each conversion, the model's full-scale widths lie within 0.6% of the transistors'.
 In the narrow range they do not settle within the 5 ns before CK rises, and the model's full-scale widths come out 1 to 2% wider than the transistors' after a 300 mV step of each half-input and 3 to 7% wider after a 600 mV step.
 The transistor columns dip by up to 15 mV during a conversion at tt, from the kickback of the starved stages through their input devices, and the model leaves that kickback out.
@@ -358,5 +368,5 @@ It compares 364 conversions, with 0 failures and 0 unknown bits after reset.
 
 | patch | slip | caught by |
 |---|---|---|
-| `tests/faults/bias_unit_missing.patch` | the second unit of the NMOS bias reference is left out, so every fixed source carries about twice its current | `model_sndr`: 25.89 dB at tt and 20.92 dB at ss_cold on a patched copy, with the sensitivity down to 1.34 ps/mV at tt |
+| `tests/faults/bias_unit_missing.patch` | the second unit of the NMOS bias reference is left out, so every fixed source carries about twice its current | `sensitivity_100`: 1.38 ps/mV at tt on a patched copy (`signoff sim signoff/rastim.toml lin100 --corner tt`) |
 | `tests/faults/logic_halving_shift.patch` | the wide range halves the signed sum with `>>` in place of `>>>` | `logic_bench`: 30 failures on a patched copy |
