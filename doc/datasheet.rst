@@ -128,7 +128,7 @@ CODE takes the signed sum at the next rising edge of CK_IN, so it lags the conve
 With RANGE = 1 the four starved nodes take a larger load and the delay line a longer tap, and the logic halves the count.
 Change RANGE within 1 ns after CK_IN rises; the code of the conversion that starts at that edge can be wrong.
 A change of RANGE made in that way, or a stopped clock, is recovered within one conversion, because the ring and the counters are reset in every clock period.
-A change made while CK_IN is low costs a second code when RANGE falls: the code register applies the narrow range to the last wide conversion, and the first narrow conversion reads high while the free plate of the range capacitor settles.
+A change made while CK_IN is low costs a second code after RANGE falls.
 
 Transfer
 --------
