@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Rastim model bench
 
+import csv
 import math
 import os
 import subprocess
@@ -225,19 +226,18 @@ def ring_stage_delay(path, vdd):
     return tau, charge / vdd
 
 
+def rises_and_falls(wave, column, threshold):
+    values = wave.column(column)
+    return crossings(wave.time, values, threshold, True), crossings(wave.time, values, threshold, False)
+
+
 def conversion_edges(path, vdd, mode):
     """Edges of each measured conversion: CK, CKD and both pulses, and the column voltages."""
     wave = Wave(path)
     threshold = vdd / 2
-    ck = wave.column("v(ck)")
-    ck_rises = crossings(wave.time, ck, threshold, True)
-    ck_falls = crossings(wave.time, ck, threshold, False)
+    ck_rises, ck_falls = rises_and_falls(wave, "v(ck)", threshold)
     ckd_rises = crossings(wave.time, wave.column("v(ckd)"), threshold, True)
-    pulses = {}
-    for name in ("pulsep", "pulsen"):
-        values = wave.column(f"v({name})")
-        pulses[name] = (crossings(wave.time, values, threshold, True),
-                        crossings(wave.time, values, threshold, False))
+    pulses = {name: rises_and_falls(wave, f"v({name})", threshold) for name in ("pulsep", "pulsen")}
 
     warmup = MODES[mode]["warmup"]
     levels = staircase(mode)
@@ -367,7 +367,7 @@ def best_window(widths, before, counts, tau):
     taken, then the middle loss at it."""
     dead = grid(DEAD_PS)[:, None, None]
     loss = grid(LOSS_PS)[None, :, None]
-    run = np.where(widths[None, None, :] > dead, np.maximum(widths[None, None, :] - loss, 0.0), 0.0)
+    run = effective_window(widths[None, None, :], dead, loss)
     misses = np.abs(np.floor((before[None, None, :] + run) / tau + 1e-9) - counts[None, None, :]).sum(axis=2)
     rows, columns = np.nonzero(misses == misses.min())
     row = np.unique(rows)[len(np.unique(rows)) // 2]
@@ -420,14 +420,9 @@ def gate_counts(path, vdd, pairs):
     falling, and the mean delay of BOTH after the later leading edge."""
     wave = Wave(path)
     threshold = vdd / 2
-    ck = wave.column("v(ck)")
-    ck_rises = crossings(wave.time, ck, threshold, True)
-    ck_falls = crossings(wave.time, ck, threshold, False)
+    ck_rises, ck_falls = rises_and_falls(wave, "v(ck)", threshold)
     both_rises = crossings(wave.time, wave.column("v(both)"), threshold, True)
-    edges = {}
-    for name in ("pulsep", "pulsen"):
-        values = wave.column(f"v({name})")
-        edges[name] = (crossings(wave.time, values, threshold, True), crossings(wave.time, values, threshold, False))
+    edges = {name: rises_and_falls(wave, f"v({name})", threshold) for name in ("pulsep", "pulsen")}
     transitions = tap_crossings(wave, threshold)
     if ck_rises.size < len(pairs) + 1:
         raise BenchError(f"{path}: CK rises {ck_rises.size} times, {len(pairs) + 1} needed")
@@ -479,7 +474,6 @@ def chain_inputs():
 
 def chain_codes(table):
     """Input, code and floor(D/tau) of each level of the measured chain table."""
-    import csv
     with open(table, newline="") as handle:
         rows = list(csv.DictReader(handle))
     if len(rows) != CHAIN_LEVELS[2]:
@@ -678,7 +672,6 @@ def main():
         log(f"chain {vin:+.0f} mV: code {code} transistors, {model_code} model, floor(D/tau) {expected}")
 
     # Convert the sine
-    period = MODES[0]["period"]
     frequency = SINE_CYCLES / (SINE_SAMPLES * period)
     amplitude = SINE_SHARE * MODES[0]["full_mv"] / 1000.0
     trace = run_model(directory, vvp, params, "model_sine", 0, SINE_SAMPLES + SINE_WARMUP,
