@@ -473,6 +473,34 @@ Fix: the model bench now runs the gating cell, the order cell and the ring with 
 A window no longer than its dead zone does not move the model's ring, a longer one runs it for its length less the loss, and BOTH follows the later leading edge by its measured delay.
 A new project row, ``model_chain_match``, compares the model's code with the whole chain's code on transistors at each level of a +-300 mV staircase in 50 mV steps at the same corner, and ``chain25`` gained levels at -150 and +150 mV.
 At ss_cold ``chain25`` then reads 2 LSB at -150 and +150 mV (-3 and +2 against -5 and +4) and one non-rising step (``signoff sim signoff/rastim.toml chain25 --corner ss_cold``).
-The model now reads @MODEL_FIGURES@.
+The model now reads 17.75, 14.26 and 22.88 dB at tt, ss_cold and ff_hot, and ``model_chain_match`` reads 4, 2 and 3 LSB (clean-clone run at ee9422d).
 The planted bias fault was judged on ``model_sndr``, which now misses without it, so it is judged on ``sensitivity_100`` (1.38 ps/mV at tt on a patched copy, ``signoff sim signoff/rastim.toml lin100 --corner tt``).
 The circuit fix, a gating whose four edges reach EN with equal delay and an ENB line that passes short pulses, changes the drawn core and is not made in this landing.
+
+Gating XOR at the ring's rail switches
+--------------------------------------
+
+To count every window without passing a short pulse through an inverter, the gating XOR was moved into the ring.
+Each stage got an NMOS footer of two series pairs (GP with GNB, GN with GPB) and a PMOS header of the complementary pairs, switched by four CK-gated level lines that change only at the pulse edges.
+The gating cell kept its CK-gating NAND gates, the GP and GN inverters and BOTH, lost its XOR and EN driver, and gave GPB and GNB to the ring.
+That drawn core passed DRC and LVS with 200 devices in 8,351 um2.
+
+A study deck of the ring alone, outside sign-off, drove the four lines from ideal sources (20 or 30 ps edges through 20 Ohm), reset the ring before each conversion, and stepped leading and trailing windows of each sign from 0 to 200 or 300 ps at each corner.
+Each count was the number of tap transitions from the window's start to 6.4 ns later, and it was compared with the window divided by the stage delay of the same run.
+Three versions of the stage were measured:
+
+- The NMOS pairs with GP and GN next to the stage's inner node, 7 um switches: the stage delay was 50.8, 81.6 and 36.1 ps at tt, ss_cold and ff_hot.
+  At tt leading windows of 50 ps and more counted 2.0 to 4.0 stages too many, and trailing windows 0.4 to 1.4.
+- Every pair ordered so that the device at the inner node is off while both pulses are high, 10 um switches: 46.1, 73.6 and 32.8 ps.
+  Leading windows from 20 ps came within 0.1 to 0.8 stages at tt, but after a trailing window the ring ran on by itself, so trailing windows counted 5.6 to 24.8 stages too many at tt and up to 28 at ff_hot.
+  With the pairs of each network ordered one each way and 7 um switches, the stage delay was 50.9 ps at tt and trailing windows up to 3.2 stages too many.
+- The first version with 4 to 6 um switches and inverters up to 4/2.5 um: every window from 20 ps was counted within -0.4 to +1.4 stages of its length at every corner.
+  The stage delay was then 57.3 to 62.7 ps at tt, 92.1 to 102.2 ps at ss_cold and 41.0 to 44.6 ps at ff_hot.
+
+Cause: a frozen stage's inner node stays joined, through the switch that is on, to the middle node of a series pair, which holds the charge of its rail.
+When the stage's input changes during the freeze, its output shares charge with those nodes and moves on by itself, so the frozen ring coasts.
+Of the two frozen states (both pulses high, both low), one always leaves that path open whatever the order of a pair.
+Narrower switches shrink the shared charge, but a stage slower than about 46 ps at tt takes the 100 MS/s code span below 20 codes at tt, where it is met today.
+
+Fix: not taken.
+The converter keeps its gating cell and ring, and the TDC, chain and model rows stay on the pending list with their figures.
