@@ -509,14 +509,15 @@ Local XOR gates at the ring's rail switches
 -------------------------------------------
 
 A follow-up kept the landed stage with its single 7 um rail switches and gave each stage two local AOI22 gates (2/4 um), an XOR for the NMOS switch and an XNOR for the PMOS one, fed by the same four level lines.
-With ideal lines the stage delay stayed at 43.6, 68.6 and 30.9 ps at tt, ss_cold and ff_hot, the frozen ring did not coast, and windows counted within -1.4 to +0.5 stages of their length, with nothing counted up to 40 ps at tt and 100 ps at ss_cold.
-Gates twice as wide changed none of this by more than one count.
+With ideal lines the stage delay stayed at 43.6, 68.6 and 30.9 ps at tt, ss_cold and ff_hot, the frozen ring did not coast, and windows counted within -1.5 to +0.5 stages of their length.
+No window up to 40 ps moved the ring at tt (60 ps for some kinds of window), and none up to 60 ps at ss_cold (100 ps for some kinds).
+With gates twice as wide the counts lay within -1.4 to +1.5 stages, with the same dead zone.
 With the drawn gating cell without its XOR and line drivers in the ring (two inverters for the complement lines from GPB and GNB, three for the true lines), ``tdc`` at tt read a code error of 3 LSB, a window error of 1.86 stage delays and a mid-capture margin of -108 ps, and at ff_hot 2 LSB and 1.70 stage delays (``signoff sim signoff/rastim.toml tdc``, study branch, not merged).
 No window up to about 120 ps at tt moved the ring.
 With the true lines taken from GP and GN through two inverters each, tt read 4 LSB and ff_hot 3 LSB.
-ss_cold gave no operating point in either version.
+The first version gave no operating point at ss_cold, and the second was not run there.
 
-Cause: the local XNOR's window runs from the true line's edge to the complement line's edge, so any skew between a line and its complement shortens that window, and the PMOS switches of a short window never turn on.
-The drivers in the ring had no matching of the two lines of a pair.
+Cause, from the gates' logic and not yet read in the waveforms: the local XNOR's window runs from the true line's edge to the complement line's edge, so a skew between the two lines of a pair shortens it, and the PMOS switches of a short window may not turn on.
+In both versions the true line passed one inverter more than its complement.
 
 Fix: not taken.
