@@ -101,7 +101,7 @@ Findings R1 to R10 come from that review, C1 to C5 from the check of the revised
    * - R1
      - The ring loses short windows: below about 78 ps at tt nothing is counted, so the transfer has a dead band near zero input.
      - high
-     - Open. Four repairs were built and measured (per-stage switches driven straight from one gate each, then windows stretched by two replica stage delays that the logic takes back, then a stretch of three replica stage delays with complement phases forced together by a cross-coupled pair, then the XOR in each stage's rail switches), and none met the rows, so the first landing's gating stays (see the TDC entries of the design failures).
+     - Open. Five repairs were built and measured (per-stage switches driven straight from one gate each, then windows stretched by two replica stage delays that the logic takes back, then a stretch of three replica stage delays with complement phases forced together by a cross-coupled pair, then the XOR in each stage's rail switches, then local XOR gates at each stage's switches), and none met the rows, so the first landing's gating stays (see the TDC entries of the design failures).
        With the core drawn and extracted, the whole chain loses windows of up to a few hundred ps at tt.
      - ``tdc`` (project rows ``tdc_code_error`` and ``tdc_window_error``), ``chain_typical``, ``chain_corners`` and ``zero_cross_code_error``.
    * - R2

@@ -72,7 +72,7 @@ The chain's D agrees with that of `lin100` within 2.0, 2.6 and 1.9 ps at every l
 The gating cell's drawn nets carry 11 to 25 fF each, and its gates are sized for them (see the design failures), so the 92 ps windows that the first drawing lost now move the ring.
 Windows below about 110 ps at tt (190 ps at ss_cold) still don't, so the codes between about -120 and +120 mV read low, and long windows count up to two stages too many because the frozen ring settles late.
 The same loss reaches the 25 MS/s codes: at ss_cold the levels at -150 and +150 mV read -3 and +2 against -5 and +4 from floor(D/2 tau), and the code does not rise from +100 to +150 mV; at the nine levels in 100 mV steps it lies within 1 LSB at every corner.
-The TDC of the first landing had four recorded repairs, none of which met the TDC rows, so its gating and ring stay (see the design failures).
+The TDC of the first landing had five recorded repairs, none of which met the TDC rows, so its gating and ring stay (see the design failures).
 The code span needs a stage delay of 28 to 37.5 ps at every corner, which no ring stage of this kit gave at ss_cold in the study recorded there.
 
 The transfer, TDC and ring benches also ran once, outside CI, at ten crossed corners of supply, temperature, process and passives (`make crossed`, `tests/crossed/rastim_crossed.toml`, on commit de45d91 with the core extracted).
